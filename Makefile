@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS := cells/rt_bias.spice cells/rt_preamp.spice cells/rt_trimdac.spice cells/rt_core.spice cells/rt_stage2.spice cells/rintrim.spice
+
+.PHONY: all setup test typical signoff figures clean
+
+all: build/rintrim.spice
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# whole macro in one netlist, for integration
+build/rintrim.spice: $(CELLS)
+	mkdir -p build
+	cat $(CELLS) > $@
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+typical: setup all
+	signoff sim signoff/rintrim.toml zcd --corner tt
+
+signoff: setup all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+figures: setup
+	$(PYTHON) doc/figures/plot_codes.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by hand arithmetic with the PDK's process figures and
+published sEKV parameters. A second reading of the plan against the specification added S1 and S2. Every fix
+below is part of the design. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - blocker
+     - A 1 mV/us ramp in the zcd and cosim benches lags the trip by 0.3 to 0.5 mV, because past the trip only
+       gm1 times the growing overdrive charges pre. Added to a residual of one step this exceeds 0.5 mV at tt
+       and 0.6 mV at the extremes.
+     - The ramp is 5 mV/ms from -1 mV to +1 mV and back. The trip is the mean of the rising and falling
+       levels, and the lag is reported for both the slow ramp and a 1 mV/us ramp. The co-simulation clock
+       stops after done.
+     - zcd bench (function_typ, zcd.lag_mv, zcd.fast_lag_mv); cosim bench, not built yet
+   * - R2
+     - blocker
+     - At ss, -40 C, 1.05 V with the pair steered away from the output side, pre and the output-side folding
+       node fall into triode. Recharging 150 to 225 fF from 1.7 uA takes 31 to 37 ns.
+     - pre is clamped about 0.15 V on either side of the stage-2 trip by two devices biased from a stage-2
+       replica. They are off within 50 mV of the trip.
+     - delay bench at every corner
+   * - R3
+     - major
+     - A load mirror sized for 0.3 mV of offset puts 0.8 pF on its gate, a 7 ns pole and 27 to 34 ns of delay.
+     - The mirror takes about 1 mV of the untrimmed offset sigma with 4.2 um^2 devices (PMU m=7), and the
+       trim removes it.
+     - delay, drift and offset_untrimmed rows
+   * - R4
+     - major
+     - A second stage at the mirror's current density loads pre with 200 to 330 fF, giving 80 to 150 ns.
+     - The stage-2 PMOS is 1 um by 1 um at one fold-unit current (2 uA).
+     - delay bench
+   * - R5
+     - major
+     - With an lv input pair at ff, 125 C, 1.05 V the pair saturates only with the folding node below about
+       0.17 V, while the DAC units and switches need more.
+     - The pair is sg13_hv_pmos with its well on the common source, so the folding node sits near 0.25 V.
+       The tightest headroom moves to the tail at ss, -40 C, 1.05 V.
+     - step_corners at ff_hot; the crossing runs before corners close, not run yet
+   * - R6
+     - major
+     - DAC units in deep weak inversion leave the reference diode's VGS at 1 to 3 UT at ff_hot, so each unit
+       carries more than idac/64 and the step reaches 0.51 to 0.77 mV.
+     - Units and reference run at an inversion coefficient of about 0.5 with 7.5 um^2 each. The block bench
+       still shows 3.4 UT at ff, 125 C and i0 9 % high, so this case is open (design notes, item 1).
+     - step_corners at ff_hot
+   * - R7
+     - major
+     - A search that sets bits of the two's-complement code starts at c = -32, not mid-scale, and about half
+       of the samples end far from the best code.
+     - The search runs on the offset-binary count N and drives {~N[5], N[4:0]}. The logic bench will check
+       both signs of Vos(0) and parts beyond the range.
+     - tests of the search mapping; trim and zcd benches; logic bench, not built yet
+   * - R8
+     - major
+     - A correct circuit prints negative drift, negative model errors and a negative range towards code +31,
+       which a lone maximum or a minimum of 6 mV would fail.
+     - Every figure under a one-sided limit is a magnitude. Steps are Vos(c) - Vos(c + 1). Signed values are
+       printed under other names without limits.
+     - tests of the measurement code with signed values in both orders
+   * - R9
+     - minor
+     - Noise taken at out is linear only within a fraction of a microvolt of the trip, and the two 2 kOhm
+       bench resistors add 26 uV rms.
+     - .noise takes pre as the output and refers it to the input source. The bench resistors are noiseless.
+     - noise bench; a test of the method on a resistor's known noise
+   * - R10
+     - minor
+     - A planted tail of 10 instead of 9 units moves the step only from 0.34 to 0.32 mV, inside the window.
+     - The model-moving fault doubles the tail device count, for a step near 0.21 mV.
+     - faults check, with the model; not built yet
+   * - R11
+     - none
+     - The analog configuration of the core was thought to need a locked limits file.
+     - No change. The lock check accepts an analog configuration whose limits are its own.
+     - none needed
+   * - S1
+     - major
+     - The start and done handshake of the trim controller is undefined. A tester that holds start high until
+       done, and a controller that restarts whenever start is high, fuse a mid-search code.
+     - A search starts only on a rising edge of start. done, code and saturated hold until the next rising
+       edge. The logic bench keeps start high and the clock running well past done.
+     - logic bench, not built yet
+   * - S2
+     - major
+     - Residual and delay are binding on extracted transistors, but a bench that includes the schematic core
+       would print them as met without any layout parasitics.
+     - Once rt_core is drawn, its layout key goes into the models configuration, so the trim bench at tt and
+       the delay bench at every corner simulate the core extracted in the same run. Until then the two rows
+       stand on the schematic and are listed as open.
+     - residual_27c and delay rows; pending list

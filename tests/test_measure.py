@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from rtbench.measure import (MeasureError, code_of_count, count_of_code, crossing, ramp_trips,
+                             steps, successive_approximation, trim_bits, trim_range, trip_and_lag, worst_magnitude)
+
+STEP = 0.32
+
+
+def linear_offsets(untrimmed, step=STEP):
+    return np.array([untrimmed - step * code for code in range(-32, 32)])
+
+
+def test_crossing_rising_and_falling():
+    x = np.linspace(0, 1, 11)
+    assert crossing(x, 2 * x - 1, 0.0) == pytest.approx(0.5)
+    assert crossing(x, 1 - 4 * x, 0.0, rising=False) == pytest.approx(0.25)
+    with pytest.raises(MeasureError):
+        crossing(x, 1 - 4 * x, 0.0, rising=True)
+
+
+def test_crossing_refuses_garbled_input():
+    x = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        crossing(x, np.full(11, np.nan), 0.0)
+    with pytest.raises(MeasureError):
+        crossing(x, x[:5], 0.0)
+    with pytest.raises(MeasureError):
+        crossing([], [], 0.0)
+
+
+def test_code_mapping():
+    assert trim_bits(32) == [0, 0, 0, 0, 0, 0]
+    assert trim_bits(0) == [1, 0, 0, 0, 0, 0]
+    assert trim_bits(63) == [0, 1, 1, 1, 1, 1]
+    assert trim_bits(33) == [0, 0, 0, 0, 0, 1]
+    assert trim_bits(31) == [1, 1, 1, 1, 1, 1]
+    assert code_of_count(40) == 8 and count_of_code(-5) == 27
+    for bad in (-1, 64):
+        with pytest.raises(MeasureError):
+            trim_bits(bad)
+    with pytest.raises(MeasureError):
+        count_of_code(32)
+
+
+@pytest.mark.parametrize("untrimmed, expected", [(1.0, 35), (-1.0, 28), (0.1, 32), (50.0, 63), (-50.0, 0)])
+def test_search_ends_at_last_positive_offset(untrimmed, expected):
+    offset = dict(zip(range(64), linear_offsets(untrimmed)))
+    count = successive_approximation(lambda n: offset[n] > 0)
+    assert count == expected
+    if 0 < count < 63:
+        assert 0 < offset[count] <= STEP
+
+
+def test_search_takes_the_majority():
+    offset = dict(zip(range(64), linear_offsets(1.0)))
+    calls = []
+
+    def first_vote_wrong(count):
+        calls.append(count)
+        wrong = len(calls) % 3 == 1
+        return (offset[count] > 0) != wrong
+
+    assert successive_approximation(first_vote_wrong) == 35
+    assert len(calls) == 18
+
+    calls.clear()
+    assert successive_approximation(first_vote_wrong, votes=1) != 35
+
+
+def test_steps_and_range_signs():
+    offsets = linear_offsets(0.5)
+    assert steps(offsets) == pytest.approx(np.full(63, STEP))
+    assert trim_range(offsets) == pytest.approx((32 * STEP, 31 * STEP))
+    assert np.all(steps(offsets[::-1]) < 0)
+    with pytest.raises(MeasureError):
+        steps(offsets[:63])
+    with pytest.raises(MeasureError):
+        trim_range(np.append(offsets[:63], np.nan))
+
+
+def test_worst_magnitude_in_both_orders():
+    assert worst_magnitude([0.1, -0.5, 0.3]) == 0.5
+    assert worst_magnitude([0.3, -0.5, 0.1][::-1]) == 0.5
+    assert worst_magnitude([0.7, -0.2]) == 0.7
+    assert worst_magnitude([-0.2, 0.7]) == 0.7
+    with pytest.raises(MeasureError):
+        worst_magnitude([])
+
+
+def test_ramp_trips_and_lag():
+    time = np.linspace(0, 4e-3, 40001)
+    differential = np.interp(time, [0, 2e-3, 4e-3], [-1e-3, 1e-3, -1e-3])
+    trip, lag = 0.2e-3, 0.05e-3
+    rising_part = time < 2e-3
+    out = np.where(rising_part, differential > trip + lag, differential > trip - lag) * 1.2
+    rising, falling = ramp_trips(time, differential, out, 0.6, 0.0, 4e-3)
+    assert rising == pytest.approx(trip + lag, abs=2e-7)
+    assert falling == pytest.approx(trip - lag, abs=2e-7)
+    assert trip_and_lag(rising, falling) == pytest.approx((trip, lag), abs=2e-7)
+    with pytest.raises(MeasureError):
+        ramp_trips(time, differential, np.zeros_like(time), 0.6, 0.0, 4e-3)

@@ -1,0 +1,44 @@
+import math
+
+import pytest
+
+from rtbench.ngspice import Ngspice, SpiceError
+
+BOLTZMANN = 1.380649e-23
+
+
+def test_divider_value():
+    spice = Ngspice()
+    spice.circuit("* divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k")
+    spice.command("op")
+    assert spice.value("v(b)") == pytest.approx(0.9)
+    spice.command("alter v1 dc=2.4")
+    spice.command("op")
+    assert spice.value("v(b)") == pytest.approx(1.8)
+
+
+def test_garbled_deck_fails():
+    spice = Ngspice()
+    with pytest.raises(SpiceError):
+        spice.circuit("* garbled\nv1 a 0 1.2\nxbad a b nosuchcell")
+        spice.command("op")
+
+
+def test_missing_vector_fails():
+    spice = Ngspice()
+    spice.circuit("* divider\nv1 a 0 1.2\nr1 a 0 1k")
+    spice.command("op")
+    with pytest.raises(SpiceError):
+        spice.vector("v(nowhere)")
+
+
+def test_input_noise_leaves_the_source_resistor_out():
+    """The noise bench's method on a known case: only the 1 MOhm shunt's noise reaches the input."""
+    spice = Ngspice()
+    spice.circuit("* noise\nvsweep inps 0 dc 0 ac 1\nrinp inps inp 2k noisy=0\nrshunt inp 0 1meg\n"
+                  "egain pre 0 inp 0 -100")
+    spice.command("noise v(pre) vsweep dec 20 10k 10meg")
+    parallel = 2e3 * 1e6 / (2e3 + 1e6)
+    at_input = math.sqrt(4 * BOLTZMANN * 300.15 / 1e6 * (1e7 - 1e4)) * parallel
+    referred = at_input / (1e6 / (1e6 + 2e3))
+    assert spice.value("inoise_total") == pytest.approx(referred, rel=0.02)
