@@ -8,19 +8,21 @@ import numpy as np
 from rtbench.macro import Macro, corner, report
 from rtbench.measure import CODES, count_of_code, steps, trim_range
 
-NEXT_SPAN = 1.5e-3
+NEXT_SPAN = 40e-6
+NEXT_POINTS = 40
 
 
 def main():
     run = corner()
     macro = Macro(run)
     offsets = []
-    guess, span = 0.0, 0.03
     for code in CODES:
         macro.set_count(count_of_code(code))
-        offsets.append(macro.trip(guess, span))
-        step = offsets[-2] - offsets[-1] if len(offsets) > 1 else 0.0
-        guess, span = offsets[-1] - step, NEXT_SPAN
+        if len(offsets) < 2:
+            offsets.append(macro.trip())
+        else:
+            guess = 2 * offsets[-1] - offsets[-2]
+            offsets.append(macro.trip(guess, NEXT_SPAN, NEXT_POINTS))
     offsets = np.array(offsets)
 
     np.savetxt(run["folder"] / "codes.csv", np.column_stack([list(CODES), offsets * 1e3]),

@@ -10,8 +10,8 @@ vsweep inps 0 dc 0 pwl(0 -30m 2u -30m 2.001u 30m 4u 30m)
 tran 1n 4u 0 10n
 meas tran low_ua avg i(vdd) from=1u to=2u
 meas tran high_ua avg i(vdd) from=3u to=4u
-meas tran out_low find v(out) at=2u
-meas tran out_high find v(out) at=4u
+meas tran out_low find v(out) at=1.9u
+meas tran out_high find v(out) at=3.9u
 let microamps = -low_ua * 1e6
 echo "idd_ua = $&microamps"
 let microamps = -high_ua * 1e6

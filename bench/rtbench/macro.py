@@ -8,7 +8,7 @@ from .ngspice import Ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-FINEST_STEP = 0.5e-6
+FINEST_STEP = 1e-6
 
 
 def corner():
@@ -59,21 +59,25 @@ class Macro:
         differential = self.spice.vector("v(inp)") - self.spice.vector("v(inn)")
         return differential, self.spice.vector("v(out)")
 
-    def trip(self, guess=0.0, span=0.03, widenings=3):
-        """inp - inn at which out rises through vdd / 2, found by narrowing dc sweeps."""
+    def trip(self, guess=0.0, span=0.03, points=10, widenings=3):
+        """inp - inn at which out rises through vdd / 2, found by narrowing dc sweeps.
+
+        Every sweep starts from a fresh operating point, which costs more than a hundred sweep points, so a
+        close guess with a fine step is the fast case.
+        """
         for _ in range(widenings + 1):
-            step = span / 50
+            step = span / points
             differential, out = self.sweep(guess - span, guess + span, step)
             try:
                 level = crossing(differential, out, self.vdd / 2)
                 break
             except MeasureError:
-                span *= 3
+                span *= 4
         else:
-            raise MeasureError(f"out never crosses vdd / 2 within {guess:g} +- {span / 3:g} V")
+            raise MeasureError(f"out never crosses vdd / 2 within {guess:g} +- {span / 4:g} V")
         while step > FINEST_STEP:
-            step /= 20
-            differential, out = self.sweep(level - 20 * step, level + 20 * step, step)
+            step /= 10
+            differential, out = self.sweep(level - 15 * step, level + 15 * step, step)
             level = crossing(differential, out, self.vdd / 2)
         return level
 
