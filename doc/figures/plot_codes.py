@@ -1,6 +1,7 @@
 """Trip point against code at typical, from the codes bench's table of a signoff run."""
 import argparse
 import csv
+import datetime
 from pathlib import Path
 
 import matplotlib
@@ -37,7 +38,9 @@ def main():
     axes.set_ylabel("trip point inp - inn (mV)")
     axes.set_title("rintrim trip point, schematic, tt 27 C 1.2 V, nominal devices", fontsize=9)
     axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, f"run: {table.relative_to(ROOT) if table.is_relative_to(ROOT) else table}", fontsize=6)
+    name = table.relative_to(ROOT) if table.is_relative_to(ROOT) else table
+    made = datetime.datetime.fromtimestamp(table.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    figure.text(0.01, 0.01, f"run: {name}, written {made}", fontsize=6)
     figure.tight_layout()
     figure.savefig(arguments.output)
     print(f"plotted {table} into {arguments.output}")

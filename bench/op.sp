@@ -1,0 +1,46 @@
+rintrim operating point at the trip
+.include cells/rintrim.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include bench/fixture.spice
+
+vsweep inps 0 dc 0
+
+.include bench/trip.spice
+
+.control
+op
+let tail = @n.xdut.xcore.xpreamp.xtail.nsg13_lv_pmos[ids] * 1e6
+let pair = @n.xdut.xcore.xpreamp.xinp.nsg13_hv_pmos[ids]
+let gm = @n.xdut.xcore.xpreamp.xinp.nsg13_hv_pmos[gm]
+let fold = (pair + @n.xdut.xcore.xpreamp.xcascodep.nsg13_lv_nmos[ids]) * 1e6
+let unit = @n.xdut.xcore.xtrimdac.xseg0.nsg13_lv_nmos[ids] * 1e9
+let foldnode = v(xdut.xcore.foldp)
+let trip2 = v(xdut.pre)
+let gmus = gm * 1e6
+let gmid = gm / pair
+echo "tail_ua = $&tail"
+echo "fold_ua = $&fold"
+echo "gm1_us = $&gmus"
+* inversion coefficient from gm/id, with the hv pmos slope factor of 1.54 and ut at 27 c
+let ratio = 2 / (gmid * 1.54 * 0.025865) - 1
+let ic = (ratio * ratio - 1) / 4
+echo "gm1_over_id = $&gmid"
+echo "gm1_ic = $&ic"
+echo "unit_na = $&unit"
+echo "fold_v = $&foldnode"
+echo "stage2_trip_v = $&trip2"
+
+* pre held by the clamps 50 mV either side of the trip
+let below = $trip - 50m
+let above = $trip + 50m
+set above = "$&above"
+alter vsweep dc = $&below
+op
+let prelow = v(xdut.pre)
+echo "pre_low_v = $&prelow"
+alter vsweep dc = $above
+op
+let prehigh = v(xdut.pre)
+echo "pre_high_v = $&prehigh"
+.endc
+.end
