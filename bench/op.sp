@@ -33,8 +33,9 @@ echo "stage2_trip_v = $&trip2"
 * pre held by the clamps 50 mV either side of the trip
 let below = $trip - 50m
 let above = $trip + 50m
+set below = "$&below"
 set above = "$&above"
-alter vsweep dc = $&below
+alter vsweep dc = $below
 op
 let prelow = v(xdut.pre)
 echo "pre_low_v = $&prelow"

@@ -27,7 +27,6 @@ class Macro:
 
     def __init__(self, run, ramp=""):
         self.vdd = run["vdd"]
-        self.temp = run["temp"]
         self.spice = Ngspice(log=run["folder"] / "ngspice.log")
         self.spice.circuit("\n".join([
             "* rintrim command bench",
@@ -46,7 +45,6 @@ class Macro:
 
     def set_temperature(self, temp):
         self.spice.command(f"option temp={temp}")
-        self.temp = temp
 
     def output_low(self, differential=0.0):
         """One decision: out after an operating point with inp - inn held at the given level."""
