@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing the first cut, with its cause and its fix. Open items are also
-in signoff/pending where a row depends on them.
+in signoff/pending where a row depends on them. The figures in items 1, 2, 4 and 5 come from block benches
+run once on the schematic outside the repository, and those decks are not kept. The figures in items 3 and 6
+come from signoff sim runs of the project's own benches on the schematic at tt.
 
 1. DAC reference below 4 UT at ff, 125 C (open)
 -----------------------------------------------
