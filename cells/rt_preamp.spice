@@ -1,4 +1,4 @@
-.subckt rt_preamp vdd vss inp inn foldp foldn pre vbp vbpc vbnc vbn
+.subckt rt_preamp vdd vss inp inn foldp foldn pre vbp vbpc vbnc
 
 * tail
 Xtail common vbp vdd vdd sg13_lv_pmos w=0.8u l=1u m=90 $ pu x90, 18 ua
