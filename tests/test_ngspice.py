@@ -1,8 +1,9 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from rtbench.ngspice import Ngspice, SpiceError
+from rtbench.ngspice import Ngspice, SpiceError, analysis_fault
 
 BOLTZMANN = 1.380649e-23
 
@@ -42,3 +43,47 @@ def test_input_noise_leaves_the_source_resistor_out():
     at_input = math.sqrt(4 * BOLTZMANN * 300.15 / 1e6 * (1e7 - 1e4)) * parallel
     referred = at_input / (1e6 / (1e6 + 2e3))
     assert spice.value("inoise_total") == pytest.approx(referred, rel=0.02)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case_lines(name):
+    return (CASES / name).read_text().splitlines()
+
+
+def test_stepping_notes_that_end_in_data_pass():
+    assert analysis_fault(case_lines("op_macro_gmin_notes.log")) is None
+    assert analysis_fault(case_lines("op_converged_after_stepping_failures.log")) is None
+
+
+def test_aborted_operating_point_fails():
+    fault = analysis_fault(case_lines("op_aborted.log"))
+    assert fault and "aborted" in fault
+
+
+def test_stepping_failure_as_last_word_fails():
+    converged = case_lines("op_converged_after_stepping_failures.log")
+    cut = [line for line in converged if "Data Rows" not in line and "Transient op" not in line]
+    assert "unconverged" in analysis_fault(cut)
+    assert analysis_fault(["No. of Data Rows : 1", "Warning: source stepping failed"])
+
+
+def test_analysis_without_data_fails():
+    assert analysis_fault(["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]) == "wrote no data"
+    assert analysis_fault(["No. of Data Rows : 0"]) == "wrote no data"
+    assert analysis_fault([]) == "wrote no data"
+
+
+def test_session_passes_a_converged_operating_point_after_stepping_failures():
+    spice = Ngspice()
+    spice.circuit((CASES / "op_converged_after_stepping_failures.sp").read_text())
+    spice.command("op")
+    assert spice.value("v(a)") == pytest.approx(1.0)
+
+
+def test_session_refuses_an_aborted_operating_point():
+    spice = Ngspice()
+    spice.circuit((CASES / "op_aborted.sp").read_text())
+    with pytest.raises(SpiceError):
+        spice.command("op")

@@ -9,8 +9,28 @@ LIBRARY = os.environ.get("NGSPICE_LIBRARY", "libngspice.so.0")
 
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
-                   r"could not find a valid modelname|singular matrix|gmin stepping failed|"
-                   r"source stepping failed|is not a valid", re.I)
+                   r"could not find a valid modelname|is not a valid", re.I)
+CONVERGENCE_FAILED = re.compile(r"stepping failed|singular matrix|iteration limit reached", re.I)
+DATA_ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
+ANALYSES = ("op", "dc", "tran", "ac", "noise")
+
+
+def analysis_fault(lines):
+    """Why an analysis's output shows it failed, or None.
+
+    Gmin and source stepping print failures and singular-matrix warnings on their way to a converged solution,
+    so only what comes after the last of them counts: the analysis must still write data rows.
+    """
+    errors = [line for line in lines if ERROR.search(line)]
+    if errors:
+        return "; ".join(errors[:5])
+    last_failure = max((index for index, line in enumerate(lines) if CONVERGENCE_FAILED.search(line)), default=-1)
+    rows = [int(match.group(1)) for line in lines[last_failure + 1:] if (match := DATA_ROWS.search(line))]
+    if not rows or min(rows) == 0:
+        if last_failure >= 0:
+            return f"ended unconverged after: {lines[last_failure].strip()}"
+        return "wrote no data"
+    return None
 
 
 class SpiceError(RuntimeError):
@@ -70,9 +90,15 @@ class Ngspice:
         return 0
 
     def _check(self, start, what):
-        bad = [line for line in self.lines[start:] if ERROR.search(line)]
-        if bad or self.exited:
-            raise SpiceError(f"{what}: " + "; ".join(bad[:5] or [f"ngspice exited with {self.exited}"]))
+        lines = self.lines[start:]
+        if self.exited:
+            raise SpiceError(f"{what}: ngspice exited with {self.exited}")
+        if what.split()[0].lower() in ANALYSES:
+            fault = analysis_fault(lines)
+        else:
+            fault = "; ".join(line for line in lines if ERROR.search(line) or CONVERGENCE_FAILED.search(line))
+        if fault:
+            raise SpiceError(f"{what}: {fault}")
 
     def command(self, text):
         start = len(self.lines)
