@@ -1,6 +1,5 @@
 rintrim delay for a 100 mV step with 10 mV overdrive
 .include cells/rintrim.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include bench/fixture.spice
 
 * trip point plus steps to 10 mV past it, 1 ns edges

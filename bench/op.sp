@@ -1,6 +1,5 @@
 rintrim operating point at the trip
 .include cells/rintrim.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include bench/fixture.spice
 
 vsweep inps 0 dc 0

@@ -1,6 +1,5 @@
 rintrim supply current with out low and out high
 .include cells/rintrim.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include bench/fixture.spice
 
 * 30 mV past the untrimmed trip each way, code 0

@@ -7,7 +7,7 @@ from .measure import MeasureError, crossing, successive_approximation, trim_bits
 from .ngspice import Ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
 FINEST_STEP = 1e-6
 
 
@@ -33,7 +33,6 @@ class Macro:
             f".include {run['header']}",
             f".include {run['netlist']}",
             f".include {ROOT / 'cells/rintrim.spice'}",
-            f".include {STDCELLS}",
             f".include {ROOT / 'bench/fixture.spice'}",
             "vsweep inps ramp dc 0",
             f"vramp ramp 0 dc 0 {ramp}",
