@@ -3,6 +3,7 @@ rintrim operating point at the trip
 .include bench/fixture.spice
 
 vsweep inps 0 dc 0
+bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
 
 .include bench/trip.spice
 
@@ -28,6 +29,13 @@ echo "gm1_ic = $&ic"
 echo "unit_na = $&unit"
 echo "fold_v = $&foldnode"
 echo "stage2_trip_v = $&trip2"
+
+* dac reference diode, which must sit 4 thermal voltages or more above vss to saturate
+let refvgs = v(xdut.idac) / v(thermal)
+let reference = @n.xdut.xcore.xtrimdac.xref.nsg13_lv_nmos[ids]
+let unitexcess = 100 * (@n.xdut.xcore.xtrimdac.xseg0.nsg13_lv_nmos[ids] * 64 / reference - 1)
+echo "dac_reference_ut = $&refvgs"
+echo "dac_unit_excess_pct = $&unitexcess"
 
 * pre held by the clamps 50 mV either side of the trip
 let below = $trip - 50m
