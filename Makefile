@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cells/rt_bias.spice cells/rt_preamp.spice cells/rt_trimdac.spice cells/rt_core.spice cells/rt_stage2.spice cells/rintrim.spice
+LAYOUT := layout/rt_core.py layout/kit.py layout/preamp.py layout/trimdac.py
 
-.PHONY: all setup test typical signoff figures clean
+.PHONY: all setup test typical signoff layout figures clean
 
-all: build/rintrim.spice
+all: build/rintrim.spice build/layout/rt_core.gds
 
 setup: build/setup.stamp
 
@@ -18,6 +19,12 @@ build/rintrim.spice: $(CELLS)
 	mkdir -p build
 	cat $(CELLS) > $@
 
+# drawn core
+layout: build/layout/rt_core.gds
+
+build/layout/rt_core.gds: $(LAYOUT)
+	$(PYTHON) layout/rt_core.py $@
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -27,8 +34,9 @@ typical: setup all
 signoff: setup all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-figures: setup
+figures: setup layout
 	$(PYTHON) doc/figures/plot_codes.py
+	$(PYTHON) doc/figures/plot_layout.py build/layout/rt_core.gds
 
 clean:
 	rm -rf build
