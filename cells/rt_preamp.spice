@@ -17,9 +17,4 @@ Xloadn loadn mirror vdd vdd sg13_lv_pmos w=1u l=0.6u m=7 $ pmu x7, matched to xl
 Xcascodeloadp mirror vbpc loadp vdd sg13_lv_pmos w=1u l=0.3u m=7 $ pcu x7, 14 ua
 Xcascodeloadn pre vbpc loadn vdd sg13_lv_pmos w=1u l=0.3u m=7 $ pcu x7, 14 ua
 
-* wire loads
-Xwirefoldp foldp vss cparasitic c=20f
-Xwirefoldn foldn vss cparasitic c=20f
-Xwirecommon common vss cparasitic c=10f
-Xwiremirror mirror vss cparasitic c=10f
 .ends

@@ -46,9 +46,5 @@ Xinvn4 trim4_b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static level, near mi
 Xinvp5 trim5_b trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ static level, near minimum
 Xinvn5 trim5_b trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static level, near minimum
 
-* wire loads
-Xcfoldp foldp vss cparasitic c=20f $ fold net routing estimate
-Xcfoldn foldn vss cparasitic c=20f $ fold net routing estimate
-Xcidac idac vss cparasitic c=10f $ gate line routing estimate
 
 .ends rt_trimdac

@@ -8,8 +8,7 @@ import preamp  # noqa: E402
 import trimdac  # noqa: E402
 
 CHANNEL = 6.0
-TRUNK = 3.0
-TRUNK_GAP = 2.0
+TRUNK = 2.0
 STRAP = 2.0
 FOLD_WIDTH = 1.0
 PAD = 2.0
@@ -69,17 +68,15 @@ def draw(layout):
         lower = max(dac_ports[net], key=lambda point: point[1])
         fold_route(core, upper, lower, level)
 
-    # supplies: vdd trunk left of both blocks, vss trunk right, Metal4 stubs from each block's edge pads
-    half_width = max(amp_right - amp_left, dac_right - dac_left) / 2
+    # supplies: vdd trunk over the dac's left pad, vss trunk over its right pad, Metal4 stubs from the preamplifier
     height = amp_dy + amp_top
-    trunks = {"vdd": -half_width - TRUNK_GAP - TRUNK / 2, "vss": half_width + TRUNK_GAP + TRUNK / 2}
-    for net, x in trunks.items():
+    for net, edge in (("vdd", min), ("vss", max)):
+        x, y = edge(dac_ports[net], key=lambda point: point[0])
         kit.rect(core, "Metal4", x - TRUNK / 2, 0, x + TRUNK / 2, height)
-        edge = min if net == "vdd" else max
-        for ports in (amp_ports, dac_ports):
-            pad = edge(ports[net], key=lambda point: point[0])
-            kit.via(core, "Metal3", "Metal4", pad[0], pad[1], 2, 2)
-            metal4_line(core, pad[0], pad[1], x, pad[1])
+        kit.via(core, "Metal3", "Metal4", x, y, 2, 2)
+        pad = edge(amp_ports[net], key=lambda point: point[0])
+        kit.via(core, "Metal3", "Metal4", pad[0], pad[1], 2, 2)
+        metal4_line(core, pad[0], pad[1], x, pad[1])
         kit.rect(core, "Metal4.pin", x - TRUNK / 2, 0, x + TRUNK / 2, height)
         kit.label(core, "Metal4", net, x, height / 2)
 
