@@ -17,10 +17,10 @@ Xidac_cascode idac vbpc idac_source vdd sg13_lv_pmos w=1u l=0.3u $ pcu, keeps th
 * nmos cascode bias
 Xvbnc_source vbnc vbp vdd vdd sg13_lv_pmos w=0.8u l=1u m=10 $ pu m=10, 2 ua replica current
 Xvbnc_cascode vbnc vbnc vbnc_upper vss sg13_lv_nmos w=2u l=0.5u $ ncu at 2 ua, same density and body bias as the preamp cascodes
-* the two short devices with gates on vbnc stand in for the fold source. Their drop holds the folding nodes at
-* 0.25 V within 10 mV over corners, where a long diode or a single long device drifted by more than 100 mV.
-Xvbnc_upper vbnc_upper vbnc vbnc_lower vss sg13_lv_nmos w=0.15u l=0.18u $ length sets the folding node level
-Xvbnc_lower vbnc_lower vbnc vss vss sg13_lv_nmos w=0.15u l=0.18u $ same as upper
+* the two short devices with gates on vbnc stand in for the fold source. Their drop holds the folding nodes
+* between 0.21 and 0.28 V over corners, where a long diode or a single long device drifted by more than 100 mV.
+Xvbnc_upper vbnc_upper vbnc vbnc_lower vss sg13_lv_nmos w=0.25u l=0.18u $ width sets the folding node level, 0.275 v at ss, 125 c, which leaves 0.32 v to the stage-2 trip
+Xvbnc_lower vbnc_lower vbnc vss vss sg13_lv_nmos w=0.25u l=0.18u $ same as upper
 
 * pmos cascode bias
 Xvbpc_sink vbpc vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, 2 ua replica current

@@ -1,27 +1,34 @@
 .subckt rt_stage2 vdd vss pre vbp vbn out
 
 * gain stage
-Xinput s2o pre vdd vdd sg13_lv_pmos w=1u l=1u $ s2p unit, copied by the clamp replica, trips about 0.57 V below vdd
+Xinput s2o pre vdd vdd sg13_lv_pmos w=2u l=0.4u $ w/l of 5 lifts the trip to about 0.6 v at ss, 125 c, on 0.8 um2 of gate
 Xload s2o vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, 2 ua pull-down
 
 * trip replica
-Xtrip trip trip vdd vdd sg13_lv_pmos w=1u l=1u $ copy of xinput, sits at the trip
-Xupperfeed upper vbp vdd vdd sg13_lv_pmos w=0.8u l=1u m=20 $ pu x20, 4 ua
-Xupperres upper trip vss rppd w=0.5u l=32u b=9 $ 2 ua x 167k gives the upper offset
-Xlowerres trip lower vss rppd w=0.5u l=13.9u b=9 $ 4 ua x 72k gives the lower offset
-Xlowersink lower vbn vss vss sg13_lv_nmos w=8u l=4u m=3 $ nu x3, leaves 2 ua in xtrip
+Xtrip trip trip vdd vdd sg13_lv_pmos w=2u l=0.4u $ copy of xinput
+Xtripsink trip vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, same current as xload
 
 * clamp gate replicas
-Xclampnfeed clampn vbp vdd vdd sg13_lv_pmos w=0.8u l=1u m=10 $ pu x10, 2 ua
-Xclampncopy clampn clampn lower vss sg13_lv_nmos w=5u l=0.3u $ same as xclampn
-Xclamppcopy clampp clampp upper vdd sg13_lv_pmos w=5u l=0.3u $ same as xclampp
-Xclamppsink clampp vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, 2 ua
+* each sense device reaches its 0.2 ua bias current where the 30-fold copy on the trip node runs at 0.2 ua, so
+* its clamp sets in about n ut ln 30 from the trip: 0.09 v at -40 c, 0.11 v at 27 c and 0.14 v at 125 c
+Xlowfeed lowgate vbp vdd vdd sg13_lv_pmos w=0.8u l=1u $ one pu, 0.2 ua
+Xlowcopy lowgate lowgate trip vss sg13_lv_nmos w=0.5u l=0.5u m=30 $ xlowsense x30
+Xhighcopy highgate highgate trip vdd sg13_lv_pmos w=0.5u l=0.5u m=30 $ xhighsense x30
+Xhighsink highgate vbn vss vss sg13_lv_nmos w=0.8u l=4u $ a tenth of nu, 0.2 ua
 
-* pre clamps
-* the offsets are sized for under 1 na of leakage 50 mv from the trip. a single clamp device
-* needs about 0.3 v from that to the full tail current, so pre settles near trip -0.35 / +0.35 v.
-Xclampn vdd clampn pre vss sg13_lv_nmos w=5u l=0.3u $ 5 um, wider clamps load pre and slow the step
-Xclampp vss clampp pre vdd sg13_lv_pmos w=5u l=0.3u $ 5 um, wider clamps load pre and slow the step
+* low clamp
+* the sense device and its bias form a flipped follower, so the shunt turns on within a few mv once the
+* sense current passes the bias current
+Xlowsense lowdrive lowgate pre vss sg13_lv_nmos w=0.5u l=0.5u $ small, since its source sits on pre
+Xlowbias lowdrive vbp vdd vdd sg13_lv_pmos w=0.8u l=1u $ one pu, 0.2 ua sets the clamp threshold
+Xlowshunt pre lowdrive vdd vdd sg13_lv_pmos w=3u l=0.13u $ sources the full tail current at ss, -40 c
+Xlowdamp pre lowdrive cap_cmim w=2.6u l=2.6u $ 10 ff across the shunt damps the clamp loop, which rings with its gate-drain overlap alone
+
+* high clamp
+Xhighsense highdrive highgate pre vdd sg13_lv_pmos w=0.5u l=0.5u $ small, since its source sits on pre
+Xhighbias highdrive vbn vss vss sg13_lv_nmos w=0.8u l=4u $ a tenth of nu, 0.2 ua sets the clamp threshold
+Xhighshunt pre highdrive vss vss sg13_lv_nmos w=2u l=0.13u $ sinks the full tail current at ss, -40 c, and is short to keep its leakage low at ff, 125 c
+Xhighdamp pre highdrive cap_cmim w=2.6u l=2.6u $ same as xlowdamp
 
 * output inverter
 Xinverter_p out s2o vdd vdd sg13_lv_pmos w=1u l=0.13u $ small to keep s2o light, since the 2 ua slew on s2o sets the out edges
@@ -31,5 +38,7 @@ Xinverter_n out s2o vss vss sg13_lv_nmos w=0.5u l=0.13u $ half the pmos width fo
 Xwire_pre pre vss cparasitic c=20f
 Xwire_s2o s2o vss cparasitic c=5f
 Xwire_out out vss cparasitic c=10f
+Xwire_lowdrive lowdrive vss cparasitic c=3f
+Xwire_highdrive highdrive vss cparasitic c=3f
 
 .ends rt_stage2
