@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cells/rt_bias.spice cells/rt_preamp.spice cells/rt_trimdac.spice cells/rt_core.spice cells/rt_stage2.spice cells/rintrim.spice
 LAYOUT := layout/rt_core.py layout/kit.py layout/preamp.py layout/trimdac.py
 
-.PHONY: all setup test typical signoff layout figures record clean
+.PHONY: all setup test typical signoff layout figures record crossings clean
 
 all: build/rintrim.spice build/layout/rt_core.gds
 
@@ -42,10 +42,24 @@ figures: setup layout
 RECORD := build/record
 record: setup all
 	mkdir -p $(RECORD)
-	-signoff sim signoff/rintrim.toml trim --corner tt --samples 300 --seed 300 --out $(RECORD)/trim_tt > $(RECORD)/trim_tt.log
-	-signoff sim signoff/rintrim.toml trim --corner ss_cold --samples 300 --seed 300 --out $(RECORD)/trim_ss_cold > $(RECORD)/trim_ss_cold.log
-	-signoff sim signoff/rintrim.toml codes --corner tt --samples 300 --seed 300 --out $(RECORD)/codes_tt > $(RECORD)/codes_tt.log
+	-signoff sim signoff/rintrim.toml trim --corner tt --samples 300 --seed 300 --schematic -j 6 --out $(RECORD)/trim_tt > $(RECORD)/trim_tt.log
+	-signoff sim signoff/rintrim.toml trim --corner ss_cold --samples 300 --seed 300 --schematic -j 6 --out $(RECORD)/trim_ss_cold > $(RECORD)/trim_ss_cold.log
+	-signoff sim signoff/rintrim.toml codes --corner tt --samples 300 --seed 300 --schematic -j 6 --out $(RECORD)/codes_tt > $(RECORD)/codes_tt.log
 	$(PYTHON) bench/record.py trim:tt:$(RECORD)/trim_tt trim:ss_cold:$(RECORD)/trim_ss_cold codes:tt:$(RECORD)/codes_tt
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI
+# (op and gm1 read device currents by instance name, so they run on the schematic)
+CROSSINGS := "tt --at temp=125 --at vdd=1.05" "ss_hot" "ff_hot --at vdd=1.05" "ss_cold" "ff_hot --at temp=-40" \
+	"ff_hot_wcs" "ss_cold_bcs"
+crossings: setup all
+	for crossing in $(CROSSINGS); do \
+		for bench in op gm1; do \
+			signoff sim bench/crossings.toml $$bench --schematic --corner $$crossing --out build/crossings/$$bench | head -n 1; \
+		done; \
+		for bench in codes delay clamp; do \
+			signoff sim bench/crossings.toml $$bench --samples 0 --corner $$crossing --out build/crossings/$$bench | head -n 1; \
+		done; \
+	done
 
 clean:
 	rm -rf build

@@ -8,22 +8,19 @@ import numpy as np
 from rtbench.macro import Macro, corner, report
 from rtbench.measure import CODES, count_of_code, steps, trim_range
 
-NEXT_SPAN = 40e-6
-NEXT_POINTS = 40
+AGREEMENT = 5e-6
 
 
 def main():
     run = corner()
     macro = Macro(run)
-    offsets = []
-    for code in CODES:
-        macro.set_count(count_of_code(code))
-        if len(offsets) < 2:
-            offsets.append(macro.trip())
-        else:
-            guess = 2 * offsets[-1] - offsets[-2]
-            offsets.append(macro.trip(guess, NEXT_SPAN, NEXT_POINTS))
-    offsets = np.array(offsets)
+    macro.set_count(count_of_code(0))
+    untrimmed = macro.trip()
+    offsets = macro.offsets(macro.stage2_level())
+
+    # the servo and the trip search must agree at code 0
+    if abs(offsets[count_of_code(0)] - untrimmed) > AGREEMENT:
+        raise SystemExit(f"servo and trip search differ at code 0: {offsets[32] * 1e3:.4f} and {untrimmed * 1e3:.4f} mV")
 
     np.savetxt(run["folder"] / "codes.csv", np.column_stack([list(CODES), offsets * 1e3]),
                delimiter=",", header="code,trip_mv", comments="", fmt=["%d", "%.6f"])
@@ -32,6 +29,7 @@ def main():
     for value in trim_range(offsets):
         report("range_mv", value * 1e3)
     report("untrimmed_mv", offsets[32] * 1e3)
+    report("servo_error_uv", (offsets[32] - untrimmed) * 1e6)
 
 
 if __name__ == "__main__":

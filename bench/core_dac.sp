@@ -12,14 +12,7 @@ rinp inp 0 2k
 rinn inn 0 2k
 vpre pre 0 dc {vdd - 0.55}
 
-* the count N = c + 32 on one swept source; trim5 is the inverse of N[5]
-vcount count 0 dc 0
-bcode5 code5 0 v = (1 - floor(v(count) / 32 + 0.01)) * vdd
-bcode4 code4 0 v = (floor(v(count) / 16 + 0.01) - 2 * floor(v(count) / 32 + 0.01)) * vdd
-bcode3 code3 0 v = (floor(v(count) / 8 + 0.01) - 2 * floor(v(count) / 16 + 0.01)) * vdd
-bcode2 code2 0 v = (floor(v(count) / 4 + 0.01) - 2 * floor(v(count) / 8 + 0.01)) * vdd
-bcode1 code1 0 v = (floor(v(count) / 2 + 0.01) - 2 * floor(v(count) / 4 + 0.01)) * vdd
-bcode0 code0 0 v = (floor(v(count) + 0.01) - 2 * floor(v(count) / 2 + 0.01)) * vdd
+.include bench/code.spice
 xdrive5 trim5 code5 vdigital 0 sg13g2_buf_1
 xdrive4 trim4 code4 vdigital 0 sg13g2_buf_1
 xdrive3 trim3 code3 vdigital 0 sg13g2_buf_1

@@ -12,12 +12,7 @@ vinn inns 0 dc 0
 rinn inns inn 2k noisy=0
 
 * trim pins from buffers
-vcode5 code5 0 dc 0
-vcode4 code4 0 dc 0
-vcode3 code3 0 dc 0
-vcode2 code2 0 dc 0
-vcode1 code1 0 dc 0
-vcode0 code0 0 dc 0
+.include code.spice
 xdrive5 trim5 code5 vdigital 0 sg13g2_buf_1
 xdrive4 trim4 code4 vdigital 0 sg13g2_buf_1
 xdrive3 trim3 code3 vdigital 0 sg13g2_buf_1

@@ -9,6 +9,7 @@ from .ngspice import Ngspice
 ROOT = Path(__file__).resolve().parents[2]
 
 FINEST_STEP = 1e-6
+SERVO_GAIN = 1000
 
 
 def corner():
@@ -35,12 +36,14 @@ class Macro:
             f".include {ROOT / 'cells/rintrim.spice'}",
             f".include {ROOT / 'bench/fixture.spice'}",
             "vsweep inps ramp dc 0",
-            f"vramp ramp 0 dc 0 {ramp}",
+            f"vramp ramp servo dc 0 {ramp}",
+            "eservo servo 0 level xdut.pre 0",
+            "vlevel level 0 dc 0",
         ]))
 
     def set_count(self, count):
-        for bit, level in zip(range(5, -1, -1), trim_bits(count)):
-            self.spice.command(f"alter vcode{bit} dc={level * self.vdd}")
+        trim_bits(count)
+        self.spice.command(f"alter vcount dc={count}")
 
     def set_temperature(self, temp):
         self.spice.command(f"option temp={temp}")
@@ -77,6 +80,39 @@ class Macro:
             differential, out = self.sweep(level - 15 * step, level + 15 * step, step)
             level = crossing(differential, out, self.vdd / 2)
         return level
+
+    def stage2_level(self, coarse=0.01, fine=2e-4, span=0.01):
+        """pre at which out rises through vdd / 2, found with the servo holding pre at a swept level."""
+        self.spice.command(f"alter eservo gain={SERVO_GAIN}")
+        try:
+            level = self._level_crossing(0.2 * self.vdd, 0.95 * self.vdd, coarse)
+            level = self._level_crossing(level - span, level + span, fine)
+        finally:
+            self.spice.command("alter eservo gain=0")
+        self.spice.command(f"alter vlevel dc={level:.9g}")
+        return level
+
+    def _level_crossing(self, low, high, step):
+        self.spice.command(f"dc vlevel {low:.9g} {high:.9g} {step:.9g}")
+        return crossing(self.spice.vector("v(level)"), self.spice.vector("v(out)"), self.vdd / 2)
+
+    def offsets(self, level):
+        """inp - inn at every count 0..63 with the servo holding pre at the stage-2 trip level.
+
+        One dc sweep of vcount replaces 64 trip searches. The servo gain keeps pre within 1/SERVO_GAIN of the
+        input offset of the level, which at 10 mV of input is 10 uV of pre and well under 1 uV of input.
+        """
+        self.spice.command(f"alter vlevel dc={level:.9g}")
+        self.spice.command(f"alter eservo gain={SERVO_GAIN}")
+        try:
+            self.spice.command("dc vcount 0 63 1")
+            counts = self.spice.vector("v(count)")
+            differential = self.spice.vector("v(inp)") - self.spice.vector("v(inn)")
+        finally:
+            self.spice.command("alter eservo gain=0")
+        if counts.shape != (64,) or np.any(np.abs(counts - np.arange(64)) > 1e-6):
+            raise MeasureError("the count sweep did not give counts 0..63")
+        return differential
 
     def trim(self, votes=3):
         """The controller's search at the present temperature; returns the count N."""
