@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and its fix. Open items are also
-in signoff/pending where a row depends on them. The figures in items 1, 2, 4 and 5 come from block benches
-run once on the schematic outside the repository, and those decks are not kept. The figures in items 3 and 6
-come from signoff sim runs of the project's own benches on the schematic at tt.
+Each entry is a failure met while designing, with its cause and its fix. Open items are also in
+signoff/pending where a row depends on them. The figures in items 2, 4 and 5 come from block benches run once on
+the schematic outside the repository, and those decks are not kept. Every other figure names the signoff sim
+run that made it.
 
 1. DAC reference below 4 UT at ff, 125 C (open)
 -----------------------------------------------
@@ -25,8 +25,8 @@ reference diode. The NU's Early voltage is only about 1.9 V, so idac came out at
 rt_bias, so all of them see the reference's VDS. idac is cascoded by a PCU from vbpc. The ibias pin sits at
 0.58 V at tt and at most 0.72 V at ss, -40 C.
 
-3. Pre clamp window wider than planned (open)
----------------------------------------------
+3. Pre clamp window wider than planned (fixed, see item 8)
+---------------------------------------------------------
 
 One clamp device changes its current by a decade in 73 to 97 mV, so keeping it under 1 nA at 50 mV from the
 stage-2 trip and near the full tail current at the clamp level needs about 0.3 V between the two. pre therefore
@@ -34,8 +34,8 @@ settles about 0.35 V from the trip instead of 0.15 V. The leakage limit was kept
 delay for 10 mV of overdrive is 19 to 21 ns at tt on the whole macro (schematic, signoff sim delay at tt),
 inside the 30 ns limit and outside the 15 ns stretch row. A clamp with local gain would narrow the window.
 
-4. Stage-2 trip lower than planned
-----------------------------------
+4. Stage-2 trip lower than planned (superseded by item 8)
+---------------------------------------------------------
 
 The stage-2 trip sits about 0.57 V below vdd rather than 0.5 V. At s2o near 0.6 V the NU load carries 2.35 uA
 instead of 2 uA, again from its low Early voltage. The clamp replica in rt_preamp copies S2P and NU, so its trip
@@ -59,3 +59,65 @@ bench now predicts each trip point from the two before it and finds it with one 
 
 The shared ngspice library reads no .spiceinit, so the first command benches failed to find the PSP models.
 The session wrapper replays the start-up file that signoff writes, or loads the PDK's OSDI files itself.
+
+8. Delay at ss, 125 C, 1.05 V
+-----------------------------
+
+At the ss_hot corner the first cut's rising delay was 38.9 ns. The stage-2 trip sat at 0.435 V and the one-device
+clamps held pre 0.35 V away from it, so the output-side folding node fell to 0.10 V and pre slewed back about
+0.3 V on 1.5 uA. The folding cascode was already out of saturation at the trip itself (0.145 V from drain to
+source against a saturation voltage of 0.162 V). Even ideal clamps 0.15 V either side of that trip gave 22 ns.
+Three changes fixed it:
+
+- The stage-2 input device and its replica are now 2 um by 0.4 um (W/L of 5 on 0.8 um^2 of gate), which lifts
+  the trip to 0.596 V at ss_hot.
+- The vbnc replica devices in rt_bias are 0.25 um wide instead of 0.15 um, which lowers the folding level to
+  0.275 V at ss_hot. A shorter length raised it, so width was the usable knob.
+- Each clamp is a flipped follower. A small sense device with a 0.2 uA bias drives a shunt, and its gate comes
+  from a 30-fold copy on a trip replica, so the clamp sets in about n UT ln 30 from the trip and reaches 20 uA
+  within 0.08 to 0.15 V. A 10 fF MIM capacitor from each shunt's gate to pre damps the loop, which rang with
+  the shunt's overlap capacitance alone (pre returned to within 7 mV of the trip at ss_cold). Shunts of 0.3 um
+  length leaked 94 to 115 nA at the trip at ff, 125 C, and 0.13 um cuts that to 10 to 21 nA.
+
+The delay is now 6.4 to 13.9 ns over the four corners and the crossings with the extracted core (signoff sim
+delay at each corner and crossing run), and the clamp rows show that the clamp loop settles (clamp bench).
+
+9. Drift larger after the stage-2 change (open)
+-----------------------------------------------
+
+The worst drift of 30 samples rose from 2.01 mV to 2.58 mV (signoff sim drift at tt on the extracted core, with
+the first-cut stage 2 and with the new one). pre now trips 60 to 90 mV above the mirror node, and at 125 C the
+load cascodes have 0.135 V (output side) and 0.180 V (diode side) from drain to source against a saturation
+voltage near 0.21 V, while the load devices have 0.32 V. The systematic offset therefore moves by +0.61 mV from
+27 C to 125 C at tt, where it moved by -0.23 mV before. The stack under pre has only the stage-2 device's VSG,
+about 0.45 V, for two devices. A load mirror of 2 um by 0.3 um (the same gate area, a quarter of the inversion
+coefficient) would free about 60 mV. That changes the drawn core and is not done yet. The limit of 3.0 mV holds.
+
+10. Wire loads in the drawn cells
+---------------------------------
+
+The kit's cparasitic elements in rt_preamp and rt_trimdac made the LVS match fail, because netgen sees them as
+ideal capacitors that no layout can hold. They were removed from both cells once the core was drawn, and the
+extracted netlist carries the real wiring. The folding nodes carry 118 fF each in the extraction (39 fF in the
+preamplifier, 78 fF in the DAC with its shields) against the 40 fF first estimated.
+
+11. Slow trip searches on the extracted core
+--------------------------------------------
+
+Every operating point of the whole macro needs dynamic gmin stepping. On the extracted core, with about 400
+devices in place of 40, that takes about 1 s instead of 0.28 s, and the 64 trip searches of the codes bench
+took 264 s a run. A dc sweep of the code count from the previous point falls back to gmin stepping at every
+code as well. The codes bench now holds pre at the stage-2 trip level with a servo of gain 1000 around the
+macro in the bench and reads the input at all 64 counts in one sweep, which takes 105 s and agrees with the
+trip searches within 0.1 uV at every code at tt. Each run checks the servo against a trip search at code 0.
+
+12. Drawing the core
+--------------------
+
+The kit's nmos PCell divides w among its fingers, so two 0.75 um units on one source are drawn as w = 1.5 um
+with two fingers. A dummy inside the unit array cannot reach vss with its gate, because the idac gate line
+takes the gap between its rows, so empty positions are left open and the ring around the array holds the
+dummies. Rows of PMOS built from several PCell instances left 0.02 um gaps in pSD, which one pSD rectangle over
+each row closes. Folding-node capacitances first differed by 4 fF (preamplifier) and 39 fF of coupling between
+the two (DAC), and reordered buses, a vss shield between the two and mirrored side tracks bring them within
+0.5 fF and 0.3 fF.

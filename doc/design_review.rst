@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by hand arithmetic with the PDK's process figures and
-published sEKV parameters. A second reading of the plan against the specification added S1 and S2. Every fix
-below is part of the design. No limit was eased.
+published sEKV parameters. A second reading of the plan against the specification added S1 and S2. The first
+cut was then read again with its own benches run outside CI, on a fresh mismatch draw and at the crossings of
+the supply and temperature ranges, which added T1 to T9. Every fix below is part of the design. No limit was
+eased.
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +102,58 @@ below is part of the design. No limit was eased.
        the delay bench at every corner simulate the core extracted in the same run. Until then the two rows
        stand on the schematic and are listed as open.
      - residual_27c and delay rows; pending list
+   * - T1
+     - blocker
+     - At 1.05 V and 125 C the first cut's rising delay was 38.9 ns at ss, 33.1 ns at tt and 28.1 ns at ff. The
+       stage-2 trip sat at 0.47 V, the low clamp held pre 0.35 V below it and the output-side folding node fell
+       with it, so pre slewed back 0.36 V on about 1.5 uA.
+     - A fourth corner, ss_hot. The clamps move into rt_stage2 and gain local gain, so they set in about 0.1 V
+       from the trip. The stage-2 input device is wider and shorter, which lifts its trip.
+     - delay row at all four corners on the extracted core; crossing runs of the delay bench
+   * - T2
+     - major
+     - The trim and codes benches stopped on gmin-stepping and singular-matrix warnings of analyses that then
+       converged, so 4 of 120 runs on other draws and at ss_hot failed with full data.
+     - A bench fails only on an analysis that ends unconverged, aborts or writes no data.
+     - tests of the rule on real ngspice logs in tests/cases; the 300-sample record
+   * - T3
+     - major
+     - At ff, 125 C, 1.05 V the input pair had 0.136 V from source to drain, and the plan's check of gm1 with
+       the folding node 50 mV lower had not been run.
+     - The gm1 bench lowers the folding nodes by about 50 mV through a shift in vbnc and prints the change.
+     - gm1 bench at the crossings
+   * - T4
+     - minor
+     - The decks included the standard cells by an absolute install path.
+     - The standard cells come in through $PDK_ROOT in the configuration's spice include.
+     - CI on a clean clone
+   * - T5
+     - note
+     - The drift stretch row reads 1.52 mV on CI's seeds. The PTAT step over-corrects the threshold share of
+       the offset at 125 C.
+     - None needed for the 3.0 mV limit.
+     - drift and drift_stretch rows
+   * - T6
+     - major
+     - The co-simulation was planned at three corners, while the main function must hold at every CI corner.
+     - The co-simulation runs at all four corners.
+     - function_corners row, not built yet
+   * - T7
+     - major
+     - Once the core is drawn, a fault that edits only a cell file leaves the drawn units as they were and
+       breaks the LVS match that extraction needs.
+     - The segment fault edits the layout script and the schematic together, and its build redraws the core.
+     - faults check (segment_unit_count, layout_segment_wire)
+   * - T8
+     - minor
+     - At ss_hot the output-side folding node sat near 0.28 V, so the stage-2 trip at 0.47 V left pre too
+       little room below it for a clamp.
+     - The trip is raised by the wider stage-2 device, and the folding level comes down through wider
+       devices in the vbnc replica.
+     - op bench at ss_hot; delay row at ss_hot
+   * - T9
+     - minor
+     - A reset during a search with start held high leaves no rising edge at release, and the tester waits
+       for done forever.
+     - The registered copy of start resets to 0.
+     - logic bench, not built yet
