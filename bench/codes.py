@@ -7,8 +7,11 @@ import numpy as np
 
 from rtbench.macro import Macro, corner, report
 from rtbench.measure import CODES, count_of_code, steps, trim_range
+from rtbench.ngspice import SpiceError
 
 AGREEMENT = 5e-6
+NEXT_SPAN = 40e-6
+NEXT_POINTS = 40
 
 
 def main():
@@ -16,7 +19,13 @@ def main():
     macro = Macro(run)
     macro.set_count(count_of_code(0))
     untrimmed = macro.trip()
-    offsets = macro.offsets(macro.stage2_level())
+    try:
+        offsets = macro.offsets(macro.stage2_level())
+        searched = 0
+    except SpiceError as error:
+        print(f"servo sweep failed, every code by trip search: {error}", flush=True)
+        offsets = searched_offsets(macro)
+        searched = len(offsets)
 
     # the servo and the trip search must agree at code 0
     if abs(offsets[count_of_code(0)] - untrimmed) > AGREEMENT:
@@ -30,6 +39,19 @@ def main():
         report("range_mv", value * 1e3)
     report("untrimmed_mv", offsets[32] * 1e3)
     report("servo_error_uv", (offsets[32] - untrimmed) * 1e6)
+    report("searched_codes", searched)
+
+
+def searched_offsets(macro):
+    """Trip searches code by code, each predicted from the two before it."""
+    offsets = []
+    for code in CODES:
+        macro.set_count(count_of_code(code))
+        if len(offsets) < 2:
+            offsets.append(macro.trip())
+        else:
+            offsets.append(macro.trip(2 * offsets[-1] - offsets[-2], NEXT_SPAN, NEXT_POINTS))
+    return np.array(offsets)
 
 
 if __name__ == "__main__":

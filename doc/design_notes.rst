@@ -121,3 +121,14 @@ dummies. Rows of PMOS built from several PCell instances left 0.02 um gaps in pS
 each row closes. Folding-node capacitances first differed by 4 fF (preamplifier) and 39 fF of coupling between
 the two (DAC), and reordered buses, a vss shield between the two and mirrored side tracks bring them within
 0.5 fF and 0.3 fF.
+
+13. Residual above 0.5 mV on one sample of 300 (open)
+-----------------------------------------------------
+
+The 300-sample record at tt (schematic core, seeds CI does not use) trims 299 samples to 0.5 mV or less and one
+to 0.560 mV, at code -1. The step from code -1 to code 0 is the major carry, where the 32-unit segment replaces
+the 31 units of the lower segments, and on that sample it is larger than 0.56 mV, about 1.8 nominal steps. With
+7.5 um^2 units the current of one unit varies by about 3.6 % (1 sigma), so the difference between the two groups
+has a sigma of about 0.29 of a unit, and a carry step of 1.8 nominal steps is close to a 3-sigma event. CI's 30 samples
+trim to 0.307 mV at worst on the extracted core. Larger units, or a major-carry segment split so that the two
+groups share their centroid more closely, would shrink this tail. Neither is done yet.

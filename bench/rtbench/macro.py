@@ -1,4 +1,5 @@
 import os
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 FINEST_STEP = 1e-6
 SERVO_GAIN = 1000
+OPTRAN_DEFAULT = "1 1 1 100n 10u 0"
 
 
 def corner():
@@ -83,14 +85,26 @@ class Macro:
 
     def stage2_level(self, coarse=0.01, fine=2e-4, span=0.01):
         """pre at which out rises through vdd / 2, found with the servo holding pre at a swept level."""
-        self.spice.command(f"alter eservo gain={SERVO_GAIN}")
-        try:
+        with self._servo():
             level = self._level_crossing(0.2 * self.vdd, 0.95 * self.vdd, coarse)
             level = self._level_crossing(level - span, level + span, fine)
-        finally:
-            self.spice.command("alter eservo gain=0")
         self.spice.command(f"alter vlevel dc={level:.9g}")
         return level
+
+    @contextmanager
+    def _servo(self):
+        """Servo on, and no transient fallback for an operating point.
+
+        An operating point that fails inside the servo loop falls back to a transient run, which can take
+        hours with the loop closed, so it is switched off and the failure is raised instead.
+        """
+        self.spice.command("optran 1 1 1 0 0 0")
+        self.spice.command(f"alter eservo gain={SERVO_GAIN}")
+        try:
+            yield
+        finally:
+            self.spice.command("alter eservo gain=0")
+            self.spice.command(f"optran {OPTRAN_DEFAULT}")
 
     def _level_crossing(self, low, high, step):
         self.spice.command(f"dc vlevel {low:.9g} {high:.9g} {step:.9g}")
@@ -103,13 +117,10 @@ class Macro:
         input offset of the level, which at 10 mV of input is 10 uV of pre and well under 1 uV of input.
         """
         self.spice.command(f"alter vlevel dc={level:.9g}")
-        self.spice.command(f"alter eservo gain={SERVO_GAIN}")
-        try:
+        with self._servo():
             self.spice.command("dc vcount 0 63 1")
             counts = self.spice.vector("v(count)")
             differential = self.spice.vector("v(inp)") - self.spice.vector("v(inn)")
-        finally:
-            self.spice.command("alter eservo gain=0")
         if counts.shape != (64,) or np.any(np.abs(counts - np.arange(64)) > 1e-6):
             raise MeasureError("the count sweep did not give counts 0..63")
         return differential

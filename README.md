@@ -17,62 +17,90 @@ temperature as gm1 falls.
           +---------+ vbp vbpc vbnc vbn idac
           | rt_bias |------------------------------+
           +---------+                              |
-                          rt_core                  |
+                      rt_core (drawn)              |
   inp --+-------------------------------------+    |
-  inn --|-> rt_preamp (hv PMOS pair, folded -> pre --> rt_stage2 (PMOS CS, -> out -> sg13g2_buf_1
-        |   cascode, PMOS mirror, pre clamp)  |    |   NMOS load, inverter)
-        |        foldp   foldn                |    |
+  inn --|-> rt_preamp (hv PMOS pair, folded -> pre --> rt_stage2 (pre clamps, -> out -> sg13g2_buf_1
+        |   cascode, PMOS mirror)             |    |   PMOS CS, NMOS load,
+        |        foldp   foldn                |    |   inverter)
         |   rt_trimdac (fixed folding sources,|<---+
         |   64 units, steering switches)      |
         +-------------------------------------+
               trim5..trim0 (two's complement, from fuses)
 ```
 
+rt_core, which holds every device whose mismatch or parasitics reach the offset, is drawn by layout/rt_core.py
+with the PDK's PCells. rt_bias and rt_stage2 stay schematic. Every bench that includes rt_core simulates its
+netlist extracted from the drawn layout (capacitance only).
+
 ## Results
 
-All figures below come from one `signoff run signoff/rintrim.toml` of 2026-12-22 (signoff 1.6c) on the
-schematic netlists with estimated wire loads. No layout exists yet, so nothing here is extracted. Rows that the
-specification binds on the extracted core (residual offset and delay) are therefore not yet signed off.
+The figures below come from one `signoff run signoff/rintrim.toml` of 2026-12-23 (signoff 1.6c), in which rt_core
+is extracted and rt_bias, rt_stage2 and the standard cells are schematic. The schematic rows, where both exist,
+comes from `signoff sim signoff/rintrim.toml trim delay --schematic` of the same day, with the same seeds.
 
-| Figure | Limit | Result | Corner | Netlist |
-|---|---|---|---|---|
-| Residual offset after trim, 30 samples | 0.5 mV or less | 0.0015 to 0.280 mV | tt | schematic |
-| Samples trimmed to 0.6 mV or less, 30 samples | at least 29 | 30 | ss_cold | schematic |
-| Drift from 27 C to -40 C and 125 C, worst of 30 samples | 3.0 mV or less (stretch 1.5) | 1.52 mV | tt | schematic |
-| Trim step, nominal devices | 0.28 to 0.40 mV | 0.314 to 0.320 mV | tt | schematic |
-| Trim step, nominal devices | 0.20 to 0.55 mV | 0.231 to 0.237 mV | ss_cold | schematic |
-| Trim step, nominal devices | 0.20 to 0.55 mV | 0.473 to 0.480 mV | ff_hot | schematic |
-| Trim range, smaller side | 6 mV or more | 9.85 / 7.29 / 14.8 mV | tt / ss_cold / ff_hot | schematic |
-| Smallest step, 30 samples (monotonic) | above 0 | 0.158 mV | tt | schematic |
-| Untrimmed offset sigma, 30 samples | reported | 1.51 mV | tt | schematic |
-| Delay, 10 mV overdrive, both edges | 30 ns or less (stretch 15) | 18.9 to 21.4 / 21.8 to 23.0 / 19.0 to 22.8 ns | tt / ss_cold / ff_hot | schematic |
-| Supply current, out low and high | 80 uA or less | 64.7 and 66.9 uA | tt | schematic |
-| Input-referred noise, 10 kHz to 10 MHz | reported | 96.5 / 90.7 / 109 uV rms | tt / ss_cold / ff_hot | schematic |
-| Trip on a 5 mV/ms ramp after trim (main function) | within 0.5 mV | 0.113 mV | tt | schematic |
-| Lag of the trip on the 5 mV/ms and the 1 mV/us ramp | reported | 0.0008 and 0.138 mV | tt | schematic |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Residual offset after trim, 30 samples (extracted) | 0.5 mV or less | 0.307 mV | | | |
+| Residual offset after trim, 30 samples (schematic) | | 0.368 mV | | | |
+| Samples trimmed to 0.6 mV or less, of 30 | at least 29 | | 30 | | |
+| Drift from 27 C to -40 C and 125 C, worst of 30 samples | 3.0 mV or less (stretch 1.5) | 2.58 mV | | | |
+| Trim step, nominal devices | 0.28 to 0.40 mV at tt, 0.20 to 0.55 mV | 0.313 to 0.319 mV | 0.229 to 0.235 mV | 0.437 to 0.453 mV | 0.473 to 0.480 mV |
+| Trim range, smaller side | 6 mV or more | 9.83 mV | 7.23 mV | 13.9 mV | 14.8 mV |
+| Smallest step, 30 samples (monotonic) | above 0 | 0.112 mV | | | |
+| Untrimmed offset sigma, 30 samples | reported | 1.58 mV | | | |
+| Delay, 10 mV overdrive, both edges (extracted) | 30 ns or less (stretch 15) | 8.3 to 10.4 ns | 9.5 to 13.9 ns | 12.2 to 12.4 ns | 10.0 to 10.1 ns |
+| Delay, 10 mV overdrive, both edges (schematic) | | 6.5 to 8.7 ns | 7.5 to 11.9 ns | 9.5 to 10.0 ns | 8.0 to 8.2 ns |
+| Supply current, out low and high | 80 uA or less | 58.9 and 61.5 uA | | | |
+| Input-referred noise, 10 kHz to 10 MHz | reported | 96.0 uV rms | 90.0 uV rms | 123 uV rms | 108 uV rms |
+| Trip on a 5 mV/ms ramp after trim (main function) | within 0.5 mV | 0.201 mV | | | |
+| Clamp margin to the stage-2 trip after a 300 mV step | 40 mV or more | 104 mV | 92 mV | 139 mV | 130 mV |
+| Clamp ripple 300 ns into the clamped interval | 1 mV or less | 0.14 mV | 0.11 mV | 0.19 mV | 0.18 mV |
 
-The corners are tt (27 C, 1.2 V, 2.0 uA), ss_cold (-40 C, 1.05 V, 1.8 uA at 27 C) and ff_hot (125 C, 1.32 V,
-2.2 uA at 27 C), with the bench current scaled by absolute temperature. Both stretch rows (drift 1.5 mV and delay
-15 ns) are missed and are printed as such. The co-simulated controller, the model, the trim controller's logic
-and flow, and the drawn core are not built yet. signoff/pending lists each of them.
+The corners are tt (27 C, 1.2 V, 2.0 uA), ss_cold (ss, -40 C, 1.05 V, 1.8 uA at 27 C), ss_hot (ss, 125 C, 1.05 V,
+1.8 uA at 27 C) and ff_hot (ff, 125 C, 1.32 V, 2.2 uA at 27 C), with the bench current scaled by absolute
+temperature. The delay stretch row of 15 ns is met at every corner. The drift stretch row of 1.5 mV is missed
+(design notes, item 9). The two clamp rows are the project's own, because the pre clamps are a local feedback
+loop whose settling must be shown. The co-simulated controller, the model and the trim controller's logic and
+flow are not built yet, and signoff/pending lists each of them, so the run ends SIGNOFF OPEN. The run shared the
+machine with the 300-sample record below, so its 28 minutes of spec simulation are not CI's time.
 
 ![Trip point against trim code](doc/figures/trip_vs_code.png)
 
 The figure is drawn by `doc/figures/plot_codes.py` from the codes bench's table at tt of the run above.
 
+### Drawn core
+
+`signoff run signoff/rt_core.toml` ends SIGNOFF PASS: zero DRC errors, an LVS match, and the DAC's worst step
+error with pre held at the stage-2 trip level of 0.009, 0.016 and 0.004 LSB at tt, ss_cold and ff_hot on the
+extracted core (limit 0.25 LSB, the project's own). The planted layout fault, a segment switch wired to the
+wrong folding node, fails LVS there. The core is 147.1 um by 78.7 um (11,569 um^2). Each folding node carries
+118 fF of wiring in the extraction.
+
+![Drawn core](doc/figures/rt_core_layout.png)
+
+The picture is drawn by `doc/figures/plot_layout.py build/layout/rt_core.gds` from the GDS that `make layout`
+writes.
+
+### Mismatch record and crossings
+
+`make record` runs trim at tt and ss_cold and codes at tt on 300 mismatch samples each, outside CI. Its result is
+in doc/mismatch_record.rst. `make crossings` runs the delay, codes, clamp, op and gm1 benches at the crossings of
+the supply, temperature and process ranges, and doc/crossings.rst holds its table.
+
 ### Operating point
 
-From `signoff sim signoff/rintrim.toml op --corner tt` (schematic, tt, 27 C, 1.2 V, inputs at the trip point).
+From `signoff sim signoff/rintrim.toml op --schematic --corner tt` (27 C, 1.2 V, inputs at the trip point).
 
 | Quantity | Value |
 |---|---|
 | Tail current I_T | 18.3 uA |
-| Folding current I_F, each side | 22.9 uA |
-| gm1, each input device | 179 uS (gm/Id 19.5 per volt, inversion coefficient 0.37) |
-| DAC unit current i0 | 28.3 nA |
-| Folding node | 0.249 V |
-| Stage-2 trip (pre at the trip point) | 0.629 V |
-| pre with the input 50 mV below and above the trip | 0.290 V and 0.966 V |
+| Folding current I_F, each side | 22.8 uA |
+| gm1, each input device | 178 uS (gm/Id 19.5 per volt, inversion coefficient 0.37) |
+| DAC unit current i0 | 28.2 nA |
+| Folding node | 0.241 V |
+| Stage-2 trip (pre at the trip point) | 0.748 V |
+| pre with the input 50 mV below and above the trip | 0.633 V and 0.851 V |
+| DAC reference diode VGS | 8.0 UT (3.45 UT at ff_hot) |
 
 The inversion coefficient assumes a slope factor of 1.54 for the hv PMOS, which was read from its subthreshold
 slope in a block characterisation that is not part of the repository. The op bench reads device currents by
@@ -87,13 +115,15 @@ Two commands do all the set-up on a fresh machine with the PDK and the tools bel
 | `make typical` | installs the Python requirements, then runs the main bench (trim by the controller's algorithm, then the slow ramp) on the whole macro at tt |
 | `make test` | installs the Python requirements, then runs the tests of the measurement code (pytest) |
 
-`make signoff` runs `signoff run` on every configuration in signoff/, which takes about 7 minutes on 8 cores.
+`make signoff` runs `signoff run` on every configuration in signoff/ (rintrim.toml for the macro and rt_core.toml
+for the drawn core). `make layout` draws the core into build/layout/rt_core.gds, and `make figures` redraws the
+two pictures.
 `.ci/run` does the same as CI: it installs the requirements, builds, runs the tests, runs sign-off on every
 configuration and prints signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (and its
 shared library), the IHP SG13G2 PDK under PDK_ROOT and Python 3.11. Python packages come from PyPI (numpy, scipy,
-matplotlib, pytest). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
+matplotlib, pytest, and klayout, whose package loads the PDK's PCells). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 every failing item is on the pending list, which is the state of this release.
 
 ## Pins
@@ -111,7 +141,8 @@ every failing item is on the pending list, which is the state of this release.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file, with rintrim.spice at the top |
-| bench/ | ngspice decks (delay, supply, noise, op), command benches (trim, drift, codes, zcd) and their shared code in bench/rtbench |
-| signoff/ | rintrim.toml, the locked limits copy rintrim.limits.toml, and pending |
-| tests/ | tests of the measurement code, tests/faults with the planted faults |
-| doc/ | design review, design notes and figures |
+| layout/ | the core's klayout.db script (rt_core.py), its two blocks (preamp.py, trimdac.py) and the PDK helpers |
+| bench/ | ngspice decks (delay, supply, noise, clamp, op, gm1, core_dac), command benches (trim, drift, codes, zcd), their shared code in bench/rtbench, the record summary and the crossing corners |
+| signoff/ | rintrim.toml, the locked limits copy rintrim.limits.toml, rt_core.toml for the drawn core, and pending |
+| tests/ | tests of the measurement code, tests/cases with ngspice logs and decks, tests/faults with the planted faults |
+| doc/ | design review, design notes, crossing table, mismatch record and figures |
