@@ -44,7 +44,7 @@ record: setup all
 	mkdir -p $(RECORD)
 	-signoff sim signoff/rintrim.toml trim --corner tt --samples 300 --seed 300 --schematic -j 6 --out $(RECORD)/trim_tt > $(RECORD)/trim_tt.log
 	-signoff sim signoff/rintrim.toml trim --corner ss_cold --samples 300 --seed 300 --schematic -j 6 --out $(RECORD)/trim_ss_cold > $(RECORD)/trim_ss_cold.log
-	-signoff sim signoff/rintrim.toml codes --corner tt --samples 300 --seed 300 --schematic -j 6 --out $(RECORD)/codes_tt > $(RECORD)/codes_tt.log
+	-signoff sim signoff/rintrim.toml codes --corner tt --samples 300 --seed 300 --schematic -j 8 --out $(RECORD)/codes_tt > $(RECORD)/codes_tt.log
 	$(PYTHON) bench/record.py trim:tt:$(RECORD)/trim_tt trim:ss_cold:$(RECORD)/trim_ss_cold codes:tt:$(RECORD)/codes_tt
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI

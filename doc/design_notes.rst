@@ -111,6 +111,12 @@ code as well. The codes bench now holds pre at the stage-2 trip level with a ser
 macro in the bench and reads the input at all 64 counts in one sweep, which takes 105 s and agrees with the
 trip searches within 0.1 uV at every code at tt. Each run checks the servo against a trip search at code 0.
 
+On one sample of the 300-sample record (schematic core, seed 300, sample 118) one point of the servo sweep
+failed every stepping method, and ngspice's transient fallback then ran with the loop closed until the run was
+stopped. Inside the servo the transient fallback is now switched off (optran), so such a point aborts the
+sweep, and the bench finds every code by trip search instead and prints searched_codes = 64. On that sample's
+own netlist the fixed bench completed in 113 s, run by hand outside signoff.
+
 12. Drawing the core
 --------------------
 
