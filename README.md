@@ -62,7 +62,9 @@ temperature. The delay stretch row of 15 ns is met at every corner. The drift st
 (design notes, item 9). The two clamp rows are the project's own, because the pre clamps are a local feedback
 loop whose settling must be shown. The co-simulated controller, the model and the trim controller's logic and
 flow are not built yet, and signoff/pending lists each of them, so the run ends SIGNOFF OPEN. The run shared the
-machine with the 300-sample record below, so its 28 minutes of spec simulation are not CI's time.
+machine with the 300-sample record below, so its 28 minutes of spec simulation are not CI's time. `.ci/run` on a
+clean clone with an empty HOME, alone on 8 cores, took 19.8 minutes on the same day and printed the same
+figures.
 
 ![Trip point against trim code](doc/figures/trip_vs_code.png)
 
