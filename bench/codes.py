@@ -18,7 +18,8 @@ NEXT_POINTS = 40
 def main():
     run = corner()
     macro = Macro(run)
-    macro.set_count(count_of_code(0))
+    zero = count_of_code(0)
+    macro.set_count(zero)
     untrimmed = macro.trip()
     try:
         offsets = macro.offsets(macro.stage2_level())
@@ -32,8 +33,8 @@ def main():
         searched = len(offsets)
 
     # the servo and the trip search must agree at code 0
-    if abs(offsets[count_of_code(0)] - untrimmed) > AGREEMENT:
-        raise SystemExit(f"servo and trip search differ at code 0: {offsets[32] * 1e3:.4f} and {untrimmed * 1e3:.4f} mV")
+    if abs(offsets[zero] - untrimmed) > AGREEMENT:
+        raise SystemExit(f"servo and trip search differ at code 0: {offsets[zero] * 1e3:.4f} and {untrimmed * 1e3:.4f} mV")
 
     np.savetxt(run["folder"] / "codes.csv", np.column_stack([list(CODES), offsets * 1e3]),
                delimiter=",", header="code,trip_mv", comments="", fmt=["%d", "%.6f"])
@@ -41,8 +42,8 @@ def main():
         report("step_mv", value)
     for value in trim_range(offsets):
         report("range_mv", value * 1e3)
-    report("untrimmed_mv", offsets[32] * 1e3)
-    report("servo_error_uv", (offsets[32] - untrimmed) * 1e6)
+    report("untrimmed_mv", offsets[zero] * 1e3)
+    report("servo_error_uv", (offsets[zero] - untrimmed) * 1e6)
     report("searched_codes", searched)
 
 

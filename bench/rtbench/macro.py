@@ -87,9 +87,7 @@ class Macro:
         """pre at which out rises through vdd / 2, found with the servo holding pre at a swept level."""
         with self._servo():
             level = self._level_crossing(0.2 * self.vdd, 0.95 * self.vdd, coarse)
-            level = self._level_crossing(level - span, level + span, fine)
-        self.spice.command(f"alter vlevel dc={level:.9g}")
-        return level
+            return self._level_crossing(level - span, level + span, fine)
 
     @contextmanager
     def _servo(self):
