@@ -5,7 +5,7 @@ LAYOUT := layout/rt_core.py layout/kit.py layout/preamp.py layout/trimdac.py
 
 .PHONY: all setup test typical signoff layout figures record crossings clean
 
-all: build/rintrim.spice build/layout/rt_core.gds
+all: build/rintrim.spice build/layout/rt_core.gds build/cosim/rt_trimctl_cosim.so
 
 setup: build/setup.stamp
 
@@ -24,6 +24,10 @@ layout: build/layout/rt_core.gds
 
 build/layout/rt_core.gds: $(LAYOUT)
 	$(PYTHON) layout/rt_core.py $@
+
+# rt_trimctl for d_cosim
+build/cosim/rt_trimctl_cosim.so: rtl/rt_trimctl.sv bench/cosim/rt_trimctl_cosim.v bench/cosim/build.sh
+	sh bench/cosim/build.sh $@
 
 test: setup
 	$(PYTHON) -m pytest -q tests
