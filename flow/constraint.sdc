@@ -1,0 +1,15 @@
+current_design rt_trimctl
+
+# 10 ns against the 1 MHz tester clock, so the slack shows the logic's own margin
+set clk_period 10.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+
+# start, cmp and rst_n are asynchronous and each passes two flip-flops inside, so they are not timed
+set asynchronous_inputs [get_ports {start cmp rst_n}]
+set_false_path -from $asynchronous_inputs
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X $asynchronous_inputs
+
+# code drives the trim pins and busy, done and saturated go to the tester
+set_output_delay [expr {0.2 * $clk_period}] -clock clk [all_outputs]
+set_load 0.01 [all_outputs]
