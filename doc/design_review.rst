@@ -24,7 +24,7 @@ eased.
      - The ramp is 5 mV/ms from -1 mV to +1 mV and back. The trip is the mean of the rising and falling
        levels, and the lag is reported for both the slow ramp and a 1 mV/us ramp. The co-simulation clock
        stops after done.
-     - zcd bench (function_typ, zcd.lag_mv, zcd.fast_lag_mv); cosim bench, not built yet
+     - zcd bench (function_typ, zcd.lag_mv, zcd.fast_lag_mv); cosim bench (function_corners, cosim.lag_mv)
    * - R2
      - blocker
      - At ss, -40 C, 1.05 V with the pair steered away from the output side, pre and the output-side folding
@@ -61,9 +61,9 @@ eased.
      - major
      - A search that sets bits of the two's-complement code starts at c = -32, not mid-scale, and about half
        of the samples end far from the best code.
-     - The search runs on the offset-binary count N and drives {~N[5], N[4:0]}. The logic bench will check
+     - The search runs on the offset-binary count N and drives {~N[5], N[4:0]}. The logic bench checks
        both signs of Vos(0) and parts beyond the range.
-     - tests of the search mapping; trim and zcd benches; logic bench, not built yet
+     - tests of the search mapping; trim and zcd benches; logic bench (sweep and beyond cases)
    * - R8
      - major
      - A correct circuit prints negative drift, negative model errors and a negative range towards code +31,
@@ -80,8 +80,9 @@ eased.
    * - R10
      - minor
      - A planted tail of 10 instead of 9 units moves the step only from 0.34 to 0.32 mV, inside the window.
-     - The model-moving fault doubles the tail device count, for a step near 0.21 mV.
-     - faults check, with the model; not built yet
+     - Once the core was drawn, the model-moving fault became the DAC reference mirror in rt_bias at twice its
+       device count (T7), which doubles i0 and gives a step near 0.63 mV.
+     - faults check (dac_reference_doubled, caught by step_typ)
    * - R11
      - none
      - The analog configuration of the core was thought to need a locked limits file.
@@ -93,7 +94,7 @@ eased.
        done, and a controller that restarts whenever start is high, fuse a mid-search code.
      - A search starts only on a rising edge of start. done, code and saturated hold until the next rising
        edge. The logic bench keeps start high and the clock running well past done.
-     - logic bench, not built yet
+     - logic bench (held_start case)
    * - S2
      - major
      - Residual and delay are binding on extracted transistors, but a bench that includes the schematic core
@@ -137,13 +138,14 @@ eased.
      - major
      - The co-simulation was planned at three corners, while the main function must hold at every CI corner.
      - The co-simulation runs at all four corners.
-     - function_corners row, not built yet
+     - function_corners row (cosim bench at all four corners)
    * - T7
      - major
      - Once the core is drawn, a fault that edits only a cell file leaves the drawn units as they were and
        breaks the LVS match that extraction needs.
      - The segment fault edits the layout script and the schematic together, and its build redraws the core.
-     - faults check (segment_unit_count, layout_segment_wire)
+       The model-moving fault is in rt_bias, which is not drawn: the DAC reference mirror at m = 18.
+     - faults check (segment_unit_count, layout_segment_wire, dac_reference_doubled)
    * - T8
      - minor
      - At ss_hot the output-side folding node sat near 0.28 V, so the stage-2 trip at 0.47 V left pre too
@@ -156,4 +158,4 @@ eased.
      - A reset during a search with start held high leaves no rising edge at release, and the tester waits
        for done forever.
      - The registered copy of start resets to 0.
-     - logic bench, not built yet
+     - logic bench (reset_search case)
