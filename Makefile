@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cells/rt_bias.spice cells/rt_preamp.spice cells/rt_trimdac.spice cells/rt_core.spice cells/rt_stage2.spice cells/rintrim.spice
 LAYOUT := layout/rt_core.py layout/kit.py layout/preamp.py layout/trimdac.py
 
-.PHONY: all setup test typical signoff layout figures record crossings clean
+.PHONY: all setup test typical signoff layout figures record crossings model-records clean
 
 all: build/rintrim.spice build/layout/rt_core.gds build/cosim/rt_trimctl_cosim.so
 
@@ -50,6 +50,12 @@ record: setup all
 	-signoff sim signoff/rintrim.toml trim --corner ss_cold --samples 300 --seed 300 --schematic -j 6 --out $(RECORD)/trim_ss_cold > $(RECORD)/trim_ss_cold.log
 	-signoff sim signoff/rintrim.toml codes --corner tt --samples 300 --seed 300 --schematic -j 8 --out $(RECORD)/codes_tt > $(RECORD)/codes_tt.log
 	$(PYTHON) bench/record.py trim:tt:$(RECORD)/trim_tt trim:ss_cold:$(RECORD)/trim_ss_cold codes:tt:$(RECORD)/codes_tt
+
+# model records outside CI: linearity over 300 parts and drift populations, with parameters from the model bench
+# at -40, 27 and 125 C
+MODEL_RECORDS := build/model_records
+model-records: setup all
+	$(PYTHON) model/records.py --out $(MODEL_RECORDS) --jobs 2
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI
 # (op and gm1 read device currents by instance name, so they run on the schematic)

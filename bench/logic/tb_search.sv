@@ -119,14 +119,14 @@ module tb_search;
     // One search from start rising at a falling edge. Edge 0 is the first rising edge after it, and busy
     // must rise at edge 2 and done at edge 68, or later by the reset synchroniser when the same falling
     // edge releases reset.
-    int search_lead;
+    int search_delay;
     int search_busy_edge;
     int search_done_edge;
     bit search_steady;
 
     task automatic run_search(input bit keep_start, input bit release_reset);
         bit seen_busy;
-        search_lead = release_reset ? RELEASE_CYCLES : 0;
+        search_delay = release_reset ? RELEASE_CYCLES : 0;
         search_busy_edge = -1;
         search_done_edge = -1;
         search_steady = 1'b1;
@@ -167,13 +167,13 @@ module tb_search;
         bounds(low, high);
         count = count_of(code);
         part = label;
-        if (!(search_done_edge >= 0 && search_busy_edge == 2 + search_lead
-              && search_done_edge == SEARCH_CYCLES + search_lead && search_steady && count >= low
+        if (!(search_done_edge >= 0 && search_busy_edge == 2 + search_delay
+              && search_done_edge == SEARCH_CYCLES + search_delay && search_steady && count >= low
               && count <= high && saturated === (count == 0 || count == 63)) && label == "")
             part = $sformatf("vos0=%.4fmV sigma=%.3fmV", vos0_mv, sigma_mv);
         if (!passed(search_done_edge >= 0))
             fail($sformatf("%s no done within %0d cycles", part, TIMEOUT_CYCLES));
-        if (!passed(search_busy_edge == 2 + search_lead && search_done_edge == SEARCH_CYCLES + search_lead
+        if (!passed(search_busy_edge == 2 + search_delay && search_done_edge == SEARCH_CYCLES + search_delay
                     && search_steady))
             fail($sformatf("%s busy at edge %0d, done at edge %0d, steady %0d", part, search_busy_edge,
                            search_done_edge, search_steady));

@@ -1,0 +1,174 @@
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+# the project root goes first, so that the model package wins over this script's own name
+sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
+
+import numpy as np
+
+from model.blocks import balance, band_noise, decision_noise, rising_crossing, stage2_level, unit_current
+from model.offset import Population, deviations, offsets
+from model.parameters import Parameters, write_parameters
+from model.trim import search, trim_yield
+from rtbench.macro import Macro, corner, report
+from rtbench.measure import count_of_code
+from rtbench.ngspice import SpiceError
+
+# codes puts bench/ first on the path when it loads, so it comes after the model package
+from codes import searched_offsets  # noqa: E402
+
+PARTS = 100_000
+POPULATION_SEED = 1
+NOISE_SEED = 2
+AGREEMENT = 5e-6
+PLAUSIBLE = 0.05
+SPECTRUM = re.compile(r"^(?:Current\s+)?(noise\d+)\s.*\(Noise Spectral Density Curves\)$")
+
+BIAS = [
+    "vdd vdd 0 {vdd}",
+    "vdigital vdigital 0 {vdd}",
+    "bptat 0 ibias i = iptat*(temper+273.15)/300.15",
+    "rptat ibias 0 100meg",
+    "xbias vdd 0 ibias vbn vbnc vbp vbpc idac rt_bias",
+]
+CORE = [
+    "rinp inps inp 2k noisy=0",
+    "rinn inn 0 2k noisy=0",
+    f".include {ROOT / 'bench/code.spice'}",
+    *[f"xdrive{bit} trim{bit} code{bit} vdigital 0 sg13g2_buf_1" for bit in range(6)],
+    "xcore vdd 0 inp inn pre vbp vbpc vbnc vbn idac trim5 trim4 trim3 trim2 trim1 trim0 rt_core",
+]
+STAGE2 = [
+    "xstage2 vdd 0 pre vbp vbn out rt_stage2",
+    "xload load out vdigital 0 sg13g2_buf_1",
+    "cwire out 0 10f",
+]
+
+
+class Blocks:
+    """Block simulations that set the model's parameters.
+
+    They share the macro's ngspice session, because a second session in one process starts the shared
+    library afresh and loses the kit's compiled models.
+    """
+
+    def __init__(self, run, spice):
+        self.run = run
+        self.spice = spice
+
+    def load(self, title, lines):
+        self.spice.circuit("\n".join([title, f".include {self.run['header']}", f".include {self.run['netlist']}",
+                                      *BIAS, *lines]))
+
+    def sweep(self, source, low, high, step):
+        self.spice.command(f"dc {source} {low:.9g} {high:.9g} {step:.9g}")
+
+    def stage2_level(self, span=0.01):
+        vdd = self.run["vdd"]
+        self.load("* rt_stage2 trip level", ["vpre pre 0 dc 0", *STAGE2])
+        self.sweep("vpre", 0.2 * vdd, 0.95 * vdd, 0.01)
+        level = stage2_level(self.spice.vector("v(pre)"), self.spice.vector("v(out)"), vdd)
+        self.sweep("vpre", level - span, level + span, 2e-4)
+        return stage2_level(self.spice.vector("v(pre)"), self.spice.vector("v(out)"), vdd)
+
+    def held_core(self, level, coarse=0.03, fine=5e-4):
+        """rt_core with pre held at the stage-2 trip level by a source and stage 2 still on it.
+
+        i(vpre) is the current that the core and the clamps push into pre. It balances at the systematic
+        offset, its slope against inp - inn there is gm1, and its change per count is two DAC units as
+        they reach pre through the folded cascode, which is the unit current that sets the step.
+        """
+        self.load("* rt_core with pre held", ["vsweep inps 0 dc 0", f"vpre pre 0 dc {level:.9g}", *CORE, *STAGE2])
+        self.sweep("vsweep", -coarse, coarse, 1e-3)
+        guess = rising_crossing(self._differential(), self.spice.vector("i(vpre)"), 0.0)
+        self.sweep("vsweep", guess - fine, guess + fine, fine / 20)
+        vos_systematic, gm1 = balance(self._differential(), self.spice.vector("i(vpre)"))
+
+        self.spice.command(f"alter vsweep dc={vos_systematic:.9g}")
+        self.sweep("vcount", 0, 63, 63)
+        i0 = unit_current(self.spice.vector("v(count)"), self.spice.vector("i(vpre)"))
+        return vos_systematic, gm1, i0
+
+    def noise(self, vos_systematic):
+        """.noise at the trip with pre as the output node, source resistors noiseless."""
+        self.load("* rintrim noise at the trip", [f"vsweep inps 0 dc {vos_systematic:.9g} ac 1", *CORE, *STAGE2])
+        self.spice.command("noise v(pre) vsweep dec 20 10k 1g")
+        plot = self._spectrum_plot()
+        frequency = self.spice.vector(f"{plot}.frequency")
+        output = self.spice.vector(f"{plot}.onoise_spectrum")
+        referred = self.spice.vector(f"{plot}.inoise_spectrum")
+        return decision_noise(frequency, output, referred), band_noise(frequency, referred, 10e3, 10e6)
+
+    def _differential(self):
+        return self.spice.vector("v(inp)") - self.spice.vector("v(inn)")
+
+    def _spectrum_plot(self):
+        found = [SPECTRUM.match(line.strip()) for line in self.spice.command("setplot")]
+        names = [match.group(1) for match in found if match]
+        if not names:
+            raise SpiceError("noise wrote no spectrum")
+        return max(names, key=lambda name: int(name.removeprefix("noise")))
+
+
+def transistor_offsets(macro, run):
+    """Trip points of the whole macro at all 64 codes, as the codes bench takes them."""
+    zero = count_of_code(0)
+    macro.set_count(zero)
+    untrimmed = macro.trip()
+    try:
+        found = macro.offsets(macro.stage2_level())
+        if np.max(np.abs(found)) > PLAUSIBLE:
+            raise SpiceError(f"servo sweep reached {np.max(np.abs(found)) * 1e3:.4g} mV")
+    except SpiceError as error:
+        # the reason goes to a file, since signoff voids a run whose output carries ngspice's error text
+        (run["folder"] / "servo_failure.log").write_text(f"{error}\n")
+        found = searched_offsets(macro)
+    if abs(found[zero] - untrimmed) > AGREEMENT:
+        raise SystemExit(f"servo and trip search differ at code 0: {found[zero] * 1e3:.4f} and {untrimmed * 1e3:.4f} mV")
+    return found
+
+
+def main():
+    run = corner()
+    macro = Macro(run)
+    transistors = transistor_offsets(macro, run)
+
+    blocks = Blocks(run, macro.spice)
+    level = blocks.stage2_level()
+    vos_systematic, gm1, i0 = blocks.held_core(level)
+    noise_rms, band_rms = blocks.noise(vos_systematic)
+    parameters = Parameters(temp=run["temp"], i0=i0, gm1=gm1, vos_systematic=vos_systematic, stage2_level=level,
+                            noise_rms=noise_rms)
+    write_parameters(parameters, run["folder"] / "model_parameters.json")
+
+    # model against transistors
+    nominal = offsets(parameters)
+    np.savetxt(run["folder"] / "model_codes.csv",
+               np.column_stack([np.arange(-32, 32), transistors * 1e3, nominal * 1e3]),
+               delimiter=",", header="code,transistors_mv,model_mv", comments="", fmt=["%d", "%.6f", "%.6f"])
+    deviation = deviations(nominal, transistors) * 1e3
+    for value in deviation:
+        report("error_mv", abs(value))
+    for value in deviation:
+        report("deviation_mv", value)
+
+    # trim population
+    population = Population(PARTS, POPULATION_SEED)
+    table = population.offsets(parameters)
+    counts = search(table, noise_rms, seed=NOISE_SEED)
+
+    report("i0_na", i0 * 1e9)
+    report("gm1_us", gm1 * 1e6)
+    report("step_mv", parameters.step * 1e3)
+    report("vos0_mv", vos_systematic * 1e3)
+    report("stage2_level_v", level)
+    report("noise_uvrms", noise_rms * 1e6)
+    report("noise_band_uvrms", band_rms * 1e6)
+    report("vos0_sigma_mv", float(np.std(table[:, 32])) * 1e3)
+    report("yield_pct", trim_yield(table, counts))
+
+
+if __name__ == "__main__":
+    main()

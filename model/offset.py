@@ -1,0 +1,128 @@
+import numpy as np
+
+from .parameters import ModelError, Parameters
+
+COUNTS = np.arange(64)
+ZERO = 32
+WEIGHTS = 2 ** np.arange(6)
+BITS = (COUNTS[:, None] >> np.arange(6)) & 1
+
+# pelgrom coefficients of the kit's mismatch library, delvto in V um and factuo as a share in um, each for
+# one device and divided by sqrt(W L m)
+KIT = {
+    "lv_nmos": (3.9e-3, 0.5e-2),
+    "lv_pmos": (2.2e-3, 0.33e-2),
+    "hv_pmos": (4.5e-3, 0.4e-2),
+}
+
+# devices outside the DAC whose mismatch reaches Vos(0), one side of each matched pair. gm over gm1 and
+# current over gm1 come from the schematic operating point at tt, 27 C and the trip (@-probes on xinp,
+# xfixp and xloadp, which the extracted core does not keep). The cascodes act only through the drain
+# conductance of the devices below them, under 0.1 mV each, and the tail and stage 2 reach the input
+# divided by the preamplifier's gain, so they are left out.
+OFFSET_DEVICES = {
+    "input pair": {"kind": "hv_pmos", "area": 200.0, "gm_ratio": 1.0, "current_ratio": 0.0513},
+    "folding source": {"kind": "lv_nmos", "area": 352.0, "gm_ratio": 2.264, "current_ratio": 0.1228},
+    "load mirror": {"kind": "lv_pmos", "area": 4.2, "gm_ratio": 0.8163, "current_ratio": 0.0766},
+}
+
+# one DAC unit, 0.75 um by 10 um, at gm / I = 23.4 per V (same operating point, xseg5). The reference
+# diode and the idac mirror scale every unit alike, so their mismatch would only move i0 and is not drawn.
+UNIT_AREA = 7.5
+UNIT_GM_OVER_CURRENT = 23.4
+
+
+def device_sigma(kind, area, gm_ratio, current_ratio):
+    """Input-referred offset sigma of one device, in volts."""
+    threshold, factor = KIT[kind]
+    return float(np.hypot(gm_ratio * threshold, current_ratio * factor) / np.sqrt(area))
+
+
+def offset_sigma(devices=OFFSET_DEVICES):
+    """Vos(0) sigma from both halves of every listed pair, without the DAC's own share."""
+    return float(np.sqrt(2 * sum(device_sigma(**device) ** 2 for device in devices.values())))
+
+
+def unit_sigma(area=UNIT_AREA, gm_over_current=UNIT_GM_OVER_CURRENT, kind="lv_nmos"):
+    """Relative current sigma of one DAC unit against the shared reference diode."""
+    threshold, factor = KIT[kind]
+    return float(np.hypot(gm_over_current * threshold, factor) / np.sqrt(area))
+
+
+def _errors(segment_errors, balance_error):
+    segment_errors = np.zeros(6) if segment_errors is None else np.asarray(segment_errors, dtype=float)
+    if segment_errors.ndim not in (1, 2) or segment_errors.shape[-1] != 6:
+        raise ModelError("segment errors need 6 values a part, segment 0 first")
+    parts = segment_errors.shape[:-1]
+    balance_error = np.zeros(parts) if balance_error is None else np.asarray(balance_error, dtype=float)
+    if balance_error.shape != parts:
+        raise ModelError("the balance unit needs one error a part")
+    if not (np.all(np.isfinite(segment_errors)) and np.all(np.isfinite(balance_error))):
+        raise ModelError("an error is not finite")
+    return segment_errors, balance_error
+
+
+def dac_difference(segment_errors=None, balance_error=None):
+    """Units on foldp less units on foldn at every count, each segment scaled by its own current error.
+
+    Without errors this is 2 N - 64, zero at code 0. With errors of shape (parts, 6) the result is
+    (parts, 64).
+    """
+    segment_errors, balance_error = _errors(segment_errors, balance_error)
+    weights = WEIGHTS * (1 + segment_errors)
+    foldp = weights @ BITS.T
+    foldn = weights @ (1 - BITS).T + (1 + balance_error)[..., None]
+    return foldp - foldn
+
+
+def offsets(parameters, segment_errors=None, balance_error=None, mismatch=0.0):
+    """Vos at counts 0 to 63: Vos(0) less the DAC's move from code 0, in units of i0 / gm1.
+
+    Vos(0) is the systematic offset plus the mismatch term plus the DAC's own imbalance at code 0, which is
+    zero for nominal devices.
+    """
+    if not isinstance(parameters, Parameters):
+        raise ModelError("offsets need a Parameters record")
+    difference = dac_difference(segment_errors, balance_error)
+    mismatch = np.asarray(mismatch, dtype=float)
+    if mismatch.shape not in ((), difference.shape[:-1]) or not np.all(np.isfinite(mismatch)):
+        raise ModelError("the mismatch term needs one finite value a part")
+    untrimmed = parameters.vos_systematic + mismatch - difference[..., ZERO] * parameters.i0 / parameters.gm1
+    trim = (difference - difference[..., ZERO:ZERO + 1]) * parameters.step / 2
+    return untrimmed[..., None] - trim
+
+
+class Population:
+    """A fixed-seed draw of parts: segment and balance-unit current errors and the rest of Vos(0)."""
+
+    def __init__(self, parts, seed, unit=None, offset=None):
+        if not isinstance(parts, (int, np.integer)) or parts < 1:
+            raise ModelError("a population needs a positive whole number of parts")
+        unit = unit_sigma() if unit is None else unit
+        offset = offset_sigma() if offset is None else offset
+        generator = np.random.default_rng(seed)
+        self.segment_errors = generator.standard_normal((parts, 6)) * unit / np.sqrt(WEIGHTS)
+        self.balance_error = generator.standard_normal(parts) * unit
+        self.mismatch = generator.standard_normal(parts) * offset
+
+    def offsets(self, parameters):
+        """Vos at every count for every part. Threshold mismatch stays put while i0 / gm1 follows the corner."""
+        return offsets(parameters, self.segment_errors, self.balance_error, self.mismatch)
+
+
+def deviations(model, transistors):
+    """Model less transistors at every code, both given in code order -32 to 31."""
+    model, transistors = (np.asarray(values, dtype=float) for values in (model, transistors))
+    if model.shape != (64,) or transistors.shape != (64,):
+        raise ModelError("need 64 offsets from each side, codes -32 to 31")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise ModelError("an offset is not finite")
+    return model - transistors
+
+
+def worst(values):
+    """Largest magnitude, whatever its sign or place."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelError("need finite values")
+    return float(np.max(np.abs(values)))

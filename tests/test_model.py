@@ -1,0 +1,278 @@
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+# the model package, not bench/model.py, which conftest puts on the path first
+sys.path.insert(0, str(ROOT))
+
+import numpy as np
+import pytest
+
+from model.blocks import balance, band_noise, decision_noise, rising_crossing, stage2_level, unit_current
+from model.offset import (BITS, COUNTS, ZERO, Population, dac_difference, deviations, offset_sigma, offsets,
+                          unit_sigma, worst)
+from model.parameters import ModelError, Parameters, read_parameters, write_parameters
+from model.records import drift, linearity
+from model.trim import residuals, search, trim_yield
+
+CASES = ROOT / "tests/cases"
+STEP = 0.25e-3
+
+
+@pytest.fixture
+def parameters():
+    return read_parameters(CASES / "model_parameters.json")
+
+
+# parameter file
+
+def test_parameter_file_reads_and_gives_the_step(parameters):
+    assert parameters.i0 == pytest.approx(25e-9)
+    assert parameters.gm1 == pytest.approx(200e-6)
+    assert parameters.step == pytest.approx(STEP)
+
+
+def test_parameter_file_round_trip(parameters, tmp_path):
+    write_parameters(parameters, tmp_path / "parameters.json")
+    assert read_parameters(tmp_path / "parameters.json") == parameters
+
+
+@pytest.mark.parametrize("name", ["model_parameters_missing_gm1.json", "model_parameters_nan.json",
+                                  "model_parameters_truncated.json", "model_parameters_text.json",
+                                  "model_parameters_absent.json"])
+def test_garbled_parameter_file_fails(name):
+    with pytest.raises(ModelError):
+        read_parameters(CASES / name)
+
+
+def test_parameter_file_with_unknown_entry_fails(tmp_path):
+    (tmp_path / "extra.json").write_text((CASES / "model_parameters.json").read_text().replace(
+        '"temp"', '"vdd": 1.2, "temp"'))
+    with pytest.raises(ModelError):
+        read_parameters(tmp_path / "extra.json")
+
+
+@pytest.mark.parametrize("change", [{"i0": -25e-9}, {"gm1": -200e-6}, {"noise_rms": -1e-6}, {"gm1": float("inf")},
+                                    {"i0": True}])
+def test_impossible_parameters_fail(parameters, change):
+    with pytest.raises(ModelError):
+        replace(parameters, **change)
+
+
+# offset against code
+
+def test_nominal_dac_is_linear():
+    assert np.array_equal(dac_difference(), 2 * COUNTS - 64)
+
+
+def test_linear_dac_gives_one_step_at_every_code(parameters):
+    table = offsets(parameters)
+    assert table[ZERO] == pytest.approx(0.4e-3)
+    assert np.allclose(table[:-1] - table[1:], STEP, rtol=1e-12)
+    # raising the code lowers Vos
+    assert table[0] == pytest.approx(0.4e-3 + 32 * STEP)
+    assert table[63] == pytest.approx(0.4e-3 - 31 * STEP)
+
+
+def test_one_segment_error_moves_its_transitions(parameters):
+    errors = np.array([0, 0, 0, 0.1, 0, 0])
+    table = offsets(parameters, errors)
+    steps = table[:-1] - table[1:]
+    # count 7 to 8 turns the 8-unit segment on and 7 units off; 15 to 16 turns it off again
+    assert steps[7] == pytest.approx(1.8 * STEP)
+    assert steps[15] == pytest.approx(0.2 * STEP)
+    assert steps[39] == pytest.approx(1.8 * STEP)
+    untouched = [count for count in range(63) if BITS[count, 3] == BITS[count + 1, 3]]
+    assert np.allclose(steps[untouched], STEP)
+    # at code 0 the segment sits on foldn, 0.8 units short of balance
+    assert table[ZERO] == pytest.approx(0.4e-3 + 0.8 * STEP / 2)
+
+
+def test_balance_unit_error_shifts_every_code(parameters):
+    shifted = offsets(parameters, np.zeros(6), 0.5) - offsets(parameters)
+    assert np.allclose(shifted, 0.5 * STEP / 2)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(5), np.zeros((3, 7)), np.array([0, 0, np.nan, 0, 0, 0])])
+def test_garbled_segment_errors_fail(parameters, errors):
+    with pytest.raises(ModelError):
+        offsets(parameters, errors)
+
+
+def test_population_follows_the_kit_coefficients(parameters):
+    # hand figures: pair 0.45 mV, folding sources 0.67 mV, load mirror 1.25 mV; unit 3.3 %
+    assert offset_sigma() == pytest.approx(1.488e-3, rel=0.01)
+    assert unit_sigma() == pytest.approx(0.0334, rel=0.01)
+    population = Population(20000, 5)
+    assert np.std(population.segment_errors[:, 0]) == pytest.approx(unit_sigma(), rel=0.03)
+    assert np.std(population.segment_errors[:, 5]) == pytest.approx(unit_sigma() / np.sqrt(32), rel=0.03)
+    assert np.std(population.mismatch) == pytest.approx(offset_sigma(), rel=0.03)
+    again = Population(20000, 5)
+    assert np.array_equal(population.offsets(parameters), again.offsets(parameters))
+
+
+def test_drift_scales_the_trim_and_keeps_the_mismatch(parameters):
+    population = Population(4, 7)
+    hot = replace(parameters, i0=1.5 * parameters.i0, vos_systematic=parameters.vos_systematic + 0.1e-3)
+    room_table = population.offsets(parameters)
+    counts = np.array([32, 40, 20, 32])
+    change = drift(room_table, population.offsets(hot), counts)
+    moved = dac_difference(population.segment_errors, population.balance_error)[np.arange(4), counts]
+    assert np.allclose(change, 0.1e-3 - moved * 0.5 * parameters.i0 / parameters.gm1)
+    # a nominal part at code 8 loses half of its 8 steps
+    assert drift(offsets(parameters)[None], offsets(hot)[None], np.array([40]))[0] == pytest.approx(0.1e-3 - 4 * STEP)
+
+
+def test_linearity_of_a_linear_and_a_split_dac(parameters):
+    steps, dnl = linearity(offsets(parameters)[None])
+    assert np.allclose(steps, STEP) and np.allclose(dnl, 0)
+    steps, dnl = linearity(offsets(parameters, np.array([[0, 0, 0, 0, 0, -0.05]])))
+    assert np.argmin(dnl[0]) == 31 and dnl[0, 31] < -0.5
+    with pytest.raises(ModelError):
+        linearity(offsets(parameters)[None, ::-1])
+
+
+# model against transistors
+
+@pytest.mark.parametrize("place, size", [(0, 0.03e-3), (0, -0.03e-3), (63, 0.03e-3), (63, -0.03e-3)])
+def test_largest_model_error_found_anywhere_and_either_sign(parameters, place, size):
+    model = offsets(parameters)
+    transistors = model.copy()
+    transistors[place] -= size
+    transistors[63 - place] -= size / 3
+    deviation = deviations(model, transistors)
+    assert deviation[place] == pytest.approx(size)
+    assert worst(deviation) == pytest.approx(abs(size))
+
+
+@pytest.mark.parametrize("values", [[0.1, -0.3], [-0.3, 0.1], [0.3, -0.1], [-0.1, 0.3]])
+def test_worst_in_both_orders(values):
+    assert worst(values) == pytest.approx(0.3)
+
+
+def test_garbled_comparison_fails(parameters):
+    model = offsets(parameters)
+    with pytest.raises(ModelError):
+        deviations(model, model[:63])
+    with pytest.raises(ModelError):
+        deviations(model, np.where(COUNTS == 5, np.nan, model))
+    with pytest.raises(ModelError):
+        worst([])
+
+
+# search and yield
+
+@pytest.mark.parametrize("untrimmed, expected", [(1.0e-3, 36), (-1.0e-3, 27), (0.1e-3, 32), (50e-3, 63),
+                                                  (-50e-3, 0)])
+def test_search_without_noise_ends_at_the_last_positive_offset(parameters, untrimmed, expected):
+    table = offsets(replace(parameters, vos_systematic=untrimmed))[None]
+    count = search(table)[0]
+    assert count == expected
+    positive = np.nonzero(table[0] > 0)[0]
+    assert count == (positive.max() if positive.size else 0)
+
+
+def test_search_on_many_parts_matches_the_last_positive_count(parameters):
+    table = Population(2000, 11).offsets(parameters)
+    counts = search(table)
+    last = np.array([np.nonzero(row > 0)[0].max(initial=0) for row in table])
+    monotonic = np.all(np.diff(table, axis=1) < 0, axis=1)
+    assert np.array_equal(counts[monotonic], last[monotonic])
+    left = residuals(table, counts)[monotonic & (counts > 0) & (counts < 63)]
+    assert np.all((left > 0) & (left < 2 * STEP))
+
+
+def test_search_noise_needs_a_seed_and_repeats(parameters):
+    table = Population(500, 3).offsets(parameters)
+    with pytest.raises(ModelError):
+        search(table, 50e-6)
+    assert np.array_equal(search(table, 50e-6, seed=4), search(table, 50e-6, seed=4))
+    # noise far above the step scatters the result, so some parts end elsewhere
+    assert np.any(search(table, 2e-3, seed=4) != search(table))
+
+
+@pytest.mark.parametrize("table", [np.zeros((3, 63)), np.zeros(64), np.full((2, 64), np.nan)])
+def test_search_refuses_garbled_offsets(table):
+    with pytest.raises(ModelError):
+        search(table)
+
+
+def test_yield_counts_the_window_and_saturation():
+    table = np.zeros((4, 64))
+    table[0, 10] = 0.2e-3
+    table[1, 10] = 0.7e-3
+    table[2, 10] = -0.4e-3
+    table[3, 63] = 0.1e-3
+    counts = np.array([10, 10, 10, 63])
+    assert trim_yield(table, counts) == pytest.approx(50.0)
+    assert trim_yield(table[::-1], counts[::-1]) == pytest.approx(50.0)
+    with pytest.raises(ModelError):
+        trim_yield(table, np.array([10, 10, 64, 0]))
+
+
+# block results
+
+def test_balance_finds_zero_and_slope():
+    differential = np.linspace(-0.5e-3, 0.5e-3, 41)
+    current = 170e-6 * (differential - 0.2e-3) + 3e-3 * (differential - 0.2e-3) ** 2
+    zero, slope = balance(differential, current)
+    assert zero == pytest.approx(0.2e-3, abs=1e-12)
+    assert slope == pytest.approx(170e-6, rel=1e-6)
+
+
+def test_balance_refuses_a_falling_current_and_garbled_sweeps():
+    differential = np.linspace(-1e-3, 1e-3, 21)
+    with pytest.raises(ModelError):
+        balance(differential, -170e-6 * differential)
+    with pytest.raises(ModelError):
+        balance(differential[::-1], 170e-6 * differential[::-1])
+    with pytest.raises(ModelError):
+        balance(differential, 170e-6 * differential[:20])
+
+
+def test_unit_current_from_the_count_ends():
+    counts = np.array([0.0, 63.0])
+    assert unit_current(counts, 1e-6 + 2 * 27e-9 * counts) == pytest.approx(27e-9)
+    assert unit_current(np.arange(64.0), 2 * 27e-9 * np.arange(64.0)) == pytest.approx(27e-9)
+    with pytest.raises(ModelError):
+        unit_current(counts, -2 * 27e-9 * counts)
+    with pytest.raises(ModelError):
+        unit_current(np.array([0.0, 62.0]), np.array([0.0, 1e-6]))
+
+
+def test_stage2_level_is_the_rising_crossing():
+    pre = np.linspace(0.3, 1.1, 81)
+    out = 1.2 / (1 + np.exp(-(pre - 0.75) / 0.005))
+    assert stage2_level(pre, out, 1.2) == pytest.approx(0.75, abs=1e-3)
+    with pytest.raises(ModelError):
+        stage2_level(pre, out[::-1], 1.2)
+    with pytest.raises(ModelError):
+        rising_crossing(pre, np.full(81, np.nan), 0.6)
+
+
+def test_band_noise_of_white_and_flicker_densities():
+    frequency = np.logspace(3, 9, 121)
+    white = np.full(frequency.size, 20e-9)
+    assert band_noise(frequency, white, 10e3, 10e6) == pytest.approx(20e-9 * np.sqrt(10e6 - 10e3), rel=1e-9)
+    flicker = 1e-6 / np.sqrt(frequency)
+    assert band_noise(frequency, flicker, 10e3, 10e6) == pytest.approx(1e-6 * np.sqrt(np.log(1e3)), rel=1e-9)
+    with pytest.raises(ModelError):
+        band_noise(frequency, white, 100.0, 10e6)
+
+
+def test_decision_noise_divides_the_output_by_the_low_frequency_gain():
+    frequency = np.logspace(4, 9, 101)
+    pole = 1e6
+    gain = 150 / np.sqrt(1 + (frequency / pole) ** 2)
+    referred = np.full(frequency.size, 20e-9)
+    output = referred * gain
+    # one pole: the output power above low is (density x 150)^2 pole (atan(top / pole) - atan(low / pole))
+    low = 20e3
+    power = (20e-9 * 150) ** 2 * pole * (np.arctan(1e9 / pole) - np.arctan(low / pole))
+    expected = np.sqrt(power) / (150 / np.sqrt(1 + (low / pole) ** 2))
+    assert decision_noise(frequency, output, referred, low) == pytest.approx(expected, rel=2e-3)
+    with pytest.raises(ModelError):
+        decision_noise(frequency, output, -referred, low)
+    with pytest.raises(ModelError):
+        decision_noise(frequency[::-1], output, referred, low)
