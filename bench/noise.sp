@@ -7,9 +7,10 @@ vsweep inps 0 dc 0 ac 1
 .include bench/trip.spice
 
 * noise at pre over the gain from inp to pre, source resistors noiseless
+* the spectrum is integrated by bench/noise_post.py, because inoise_total reads high where the gain falls in band
 .control
 noise v(xdut.pre) vsweep dec 20 10k 10meg
-let microvolts = inoise_total * 1e6
-echo "vn_uvrms = $&microvolts"
+setplot previous
+wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end
