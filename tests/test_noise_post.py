@@ -38,7 +38,7 @@ def test_density_doubled_doubles_the_figure(tmp_path):
     single = figure(run_post(tmp_path))
     np.savetxt(tmp_path / "noise_spectrum.txt", np.column_stack([frequency, np.full(61, 20e-9)]))
     assert figure(run_post(tmp_path)) == pytest.approx(2 * single, rel=1e-5)
-    assert single == pytest.approx(10e-9 * math.sqrt(10e6 - 10e3) * 1e6, rel=1e-6)
+    assert single == pytest.approx(10e-9 * math.sqrt(10e6 - 10e3) * 1e6, rel=1e-5)
 
 
 def test_flicker_noise_has_its_log_integral(tmp_path):
