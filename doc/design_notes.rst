@@ -138,3 +138,28 @@ the 31 units of the lower segments, and on that sample it is larger than 0.56 mV
 has a sigma of about 0.29 of a unit, and a carry step of 1.8 nominal steps is close to a 3-sigma event. CI's 30 samples
 trim to 0.307 mV at worst on the extracted core. Larger units, or a major-carry segment split so that the two
 groups share their centroid more closely, would shrink this tail. Neither is done yet.
+
+14. Noise integral of ngspice
+-----------------------------
+
+The noise bench first printed ngspice's inoise_total. On a 10 kOhm resistor behind a 10 nF capacitor, whose
+input-referred density is the resistor's own white noise, inoise_total gives 43.1 uV over 10 kHz to 10 MHz
+against the exact 40.7 uV, because it does not integrate the input-referred spectrum where the gain rolls off
+inside the band. On the macro at tt it read 96.0 uV against 92.6 uV. The deck now writes the input-referred
+spectrum and bench/noise_post.py integrates it. The resistor case is kept in tests/cases.
+
+15. Block simulations inside the model bench
+--------------------------------------------
+
+The model bench first opened a second ngspice session for its block simulations after the macro's trip points.
+The shared library then started afresh and no longer knew the PDK's compiled device models. Every block
+simulation now runs in the macro's own session, after its trip points, with each block loaded as a new circuit.
+
+16. Port order of the co-simulated controller
+---------------------------------------------
+
+The wrapper that ngspice's vlnggen generates orders the ports of a Verilator model by their C++ type, not as
+declared, so rt_trimctl's eight ports would reach d_cosim in an order that differs from the deck's. The
+controller is wrapped in a module with one input vector and one output vector, whose bit order the deck follows.
+d_cosim prints one warning of an output scheduled with zero delay at the first time step, because code5 starts
+high before reset reaches the controller. It has no effect on the search.
