@@ -13,16 +13,17 @@ AGREEMENT = 5e-6
 PLAUSIBLE = 0.05
 NEXT_SPAN = 40e-6
 NEXT_POINTS = 40
+FRACTION = 16
 
 
 def main():
     run = corner()
-    macro = Macro(run)
+    macro = Macro(run, drive="direct")
     zero = count_of_code(0)
     macro.set_count(zero)
     untrimmed = macro.trip()
     try:
-        offsets = macro.offsets(macro.stage2_level())
+        offsets = macro.offsets(macro.stage2_level(), FRACTION)
         if np.max(np.abs(offsets)) > PLAUSIBLE:
             raise SpiceError(f"servo sweep reached {np.max(np.abs(offsets)) * 1e3:.4g} mV")
         searched = 0

@@ -24,6 +24,7 @@ POPULATION_SEED = 1
 NOISE_SEED = 2
 AGREEMENT = 5e-6
 PLAUSIBLE = 0.05
+FRACTION = 16
 SPECTRUM = re.compile(r"^(?:Current\s+)?(noise\d+)\s.*\(Noise Spectral Density Curves\)$")
 
 BIAS = [
@@ -118,7 +119,7 @@ def transistor_offsets(macro, run):
     macro.set_count(zero)
     untrimmed = macro.trip()
     try:
-        found = macro.offsets(macro.stage2_level())
+        found = macro.offsets(macro.stage2_level(), FRACTION)
         if np.max(np.abs(found)) > PLAUSIBLE:
             raise SpiceError(f"servo sweep reached {np.max(np.abs(found)) * 1e3:.4g} mV")
     except SpiceError as error:
@@ -132,7 +133,7 @@ def transistor_offsets(macro, run):
 
 def main():
     run = corner()
-    macro = Macro(run)
+    macro = Macro(run, drive="direct")
     transistors = transistor_offsets(macro, run)
 
     blocks = Blocks(run, macro.spice)

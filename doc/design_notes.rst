@@ -163,3 +163,18 @@ declared, so rt_trimctl's eight ports would reach d_cosim in an order that diffe
 controller is wrapped in a module with one input vector and one output vector, whose bit order the deck follows.
 d_cosim prints one warning of an output scheduled with zero delay at the first time step, because code5 starts
 high before reset reaches the controller. It has no effect on the search.
+
+17. CI time of the codes sweep
+------------------------------
+
+A clean-clone CI run took 29.4 minutes, against the 30 minutes that CI may take, and the 34 codes runs used more
+than half of its CPU time. Every point of the servo sweep over whole counts failed Newton's method and fell back
+to gmin stepping, about 1.5 s a point on the extracted core. A count step switches steering switches and the
+code inverters inside the core from rail to rail in one step, and the PSP model through OSDI gives Newton's
+method no voltage limiting to cross that. The buffers on the trim pins did the same with any fraction of a
+count, because of their gain. The codes and model benches now drive the trim pins from the code sources through
+1 Ohm and sweep the count in sixteenths, with each bit moving linearly between whole counts. At whole counts the
+pins sit at the rails, as the buffers' outputs do, and the offsets agree with the earlier sweep within 0.003 uV
+at every code at tt (signoff sim codes at tt, nominal devices). A codes run now takes 36 s instead of 105 s. The
+trim search also takes one operating point per count instead of one per vote, since an operating point has no
+noise and all three votes are equal, which brings a trim run from 31 s to 18 s.

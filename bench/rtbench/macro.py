@@ -28,7 +28,10 @@ def corner():
 class Macro:
     """The whole macro in its bench fixture, in one ngspice session (one mismatch sample)."""
 
-    def __init__(self, run, ramp=""):
+    def __init__(self, run, ramp="", drive="buffers"):
+        """drive is "buffers" (sg13g2_buf_1 on every trim pin) or "direct" (the code sources through 1 Ohm)."""
+        if drive not in ("buffers", "direct"):
+            raise ValueError(f"unknown trim drive {drive!r}")
         self.vdd = run["vdd"]
         self.spice = Ngspice(log=run["folder"] / "ngspice.log")
         self.spice.circuit("\n".join([
@@ -36,7 +39,9 @@ class Macro:
             f".include {run['header']}",
             f".include {run['netlist']}",
             f".include {ROOT / 'cells/rintrim.spice'}",
-            f".include {ROOT / 'bench/fixture.spice'}",
+            f".include {ROOT / 'bench/macro_fixture.spice'}",
+            f".include {ROOT / 'bench/code.spice'}",
+            f".include {ROOT / f'bench/trim_{drive}.spice'}",
             "vsweep inps ramp dc 0",
             f"vramp ramp servo dc 0 {ramp}",
             "eservo servo 0 level xdut.pre 0",
@@ -108,26 +113,36 @@ class Macro:
         self.spice.command(f"dc vlevel {low:.9g} {high:.9g} {step:.9g}")
         return crossing(self.spice.vector("v(level)"), self.spice.vector("v(out)"), self.vdd / 2)
 
-    def offsets(self, level):
+    def offsets(self, level, fraction=1):
         """inp - inn at every count 0..63 with the servo holding pre at the stage-2 trip level.
 
         One dc sweep of vcount replaces 64 trip searches. The servo gain keeps pre within 1/SERVO_GAIN of the
         input offset of the level, which at 10 mV of input is 10 uV of pre and well under 1 uV of input.
+        With fraction = 16 the sweep moves the pins in sixteenths of a count, which needs the direct drive and
+        keeps ngspice close to its last solution, so that it rarely falls back to gmin stepping.
         """
         self.spice.command(f"alter vlevel dc={level:.9g}")
         with self._servo():
-            self.spice.command("dc vcount 0 63 1")
+            self.spice.command(f"dc vcount 0 63 {1 / fraction:.9g}")
             counts = self.spice.vector("v(count)")
             differential = self.spice.vector("v(inp)") - self.spice.vector("v(inn)")
-        if counts.shape != (64,) or np.any(np.abs(counts - np.arange(64)) > 1e-6):
+        if counts.shape != (63 * fraction + 1,):
+            raise MeasureError(f"the count sweep gave {counts.size} points, {63 * fraction + 1} expected")
+        whole = counts[::fraction]
+        if np.any(np.abs(whole - np.arange(64)) > 1e-6):
             raise MeasureError("the count sweep did not give counts 0..63")
-        return differential
+        return differential[::fraction]
 
     def trim(self, votes=3):
         """The controller's search at the present temperature; returns the count N."""
+        # an operating point has no noise, so its decision at a count is the same for every vote
+        decisions = {}
+
         def decide(count):
-            self.set_count(count)
-            return self.output_low(0.0)
+            if count not in decisions:
+                self.set_count(count)
+                decisions[count] = self.output_low(0.0)
+            return decisions[count]
 
         count = successive_approximation(decide, votes)
         self.set_count(count)
