@@ -220,3 +220,34 @@ own LVS step fails as installed and is not run.
 
 These come from ``signoff sim signoff/rintrim.toml flow`` of 2026-12-23. The slow Liberty of the PDK is at
 1.08 V and 125 C, which is close to but above the macro's 1.05 V minimum.
+
+Model
+-----
+
+The model in model/ gives the offset against code, temperature and noise as its equations. Its parameters come
+from block simulations that the model bench runs at the corner it is given: the stage-2 trip level from
+rt_stage2, and from rt_core with pre held at that level by a source, the systematic offset Vos(0), gm1 as the
+short-circuit current at pre against the input, and i0 as half the change of that current from one count to
+the next. The decision noise is the input-referred noise at pre from one over the search time (14.7 kHz) up to
+well past pre's pole, from .noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Model
+   * - Step
+     - 2 i0 / gm1
+   * - Offset at code c
+     - Vos(0) - (units on foldp less their code-0 share) x 2 i0 / gm1, each segment weighted by its own current
+   * - Mismatch of Vos(0)
+     - Gaussian, from the PDK's mismatch coefficients through each device's gm ratio to gm1 (input pair, folding
+       sources, load mirror)
+   * - Drift
+     - threshold mismatch fixed with temperature, trim correction scaled with i0 / gm1
+   * - Decision noise
+     - Gaussian, independent for every vote
+
+The model bench compares the model with the whole macro's trip points at all 64 codes, and trims a fixed-seed
+population of 100,000 parts by the controller's search, with its majority vote and the decision noise. Records
+too long for CI come from the model (``make model-records``) and are kept in the model records document.
