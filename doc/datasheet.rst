@@ -227,8 +227,8 @@ Model
 The model in model/ gives the offset against code, temperature and noise as its equations. Its parameters come
 from block simulations that the model bench runs at the corner it is given: the stage-2 trip level from
 rt_stage2, and from rt_core with pre held at that level by a source, the systematic offset Vos(0), gm1 as the
-short-circuit current at pre against the input, and i0 as half the change of that current from one count to
-the next. The decision noise is the input-referred noise at pre from one over the search time (14.7 kHz) up to
+short-circuit current at pre against the input, and i0 as half the change of that current per count between
+counts 0 and 63. The decision noise is the input-referred noise at pre from one over the search time (14.7 kHz) up to
 well past pre's pole, from .noise.
 
 .. list-table::
