@@ -9,8 +9,11 @@ vstep step 0 dc 0 pwl(0 -300m 300n -300m 301n 300m 700n 300m 701n -300m 1.1u -30
 
 * pre at the trip point is the stage-2 trip level
 .control
-op
-let level = v(xdut.pre)
+* pre is read at the end of a short sweep up to the trip, because an op right at the trip can fail every
+* stepping method (extracted core at ss_cold) while a sweep that starts 40 uV below it converges
+let low = $trip - 40u
+dc vsweep $&low $trip 1u
+let level = v(xdut.pre)[length(v(xdut.pre)) - 1]
 set level = "$&level"
 tran 20p 1.1u 0 0.5n
 meas tran rising when v(out)=$half rise=1

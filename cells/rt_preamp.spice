@@ -12,8 +12,8 @@ Xcascodep mirror vbnc foldp vss sg13_lv_nmos w=2u l=0.5u m=7 $ ncu x7, 14 ua at 
 Xcascoden pre vbnc foldn vss sg13_lv_nmos w=2u l=0.5u m=7 $ ncu x7, 14 ua at balance
 
 * cascoded mirror load
-Xloadp loadp mirror vdd vdd sg13_lv_pmos w=1u l=0.6u m=7 $ pmu x7, gate pole near 1 ns
-Xloadn loadn mirror vdd vdd sg13_lv_pmos w=1u l=0.6u m=7 $ pmu x7, matched to xloadp
+Xloadp loadp mirror vdd vdd sg13_lv_pmos w=3u l=0.6u m=7 $ w/l of 5 as in the stage-2 input, so mirror tracks the trip over temperature, 12.6 um2 of gate
+Xloadn loadn mirror vdd vdd sg13_lv_pmos w=3u l=0.6u m=7 $ matched to xloadp
 Xcascodeloadp mirror vbpc loadp vdd sg13_lv_pmos w=1u l=0.3u m=7 $ pcu x7, 14 ua
 Xcascodeloadn pre vbpc loadn vdd sg13_lv_pmos w=1u l=0.3u m=7 $ pcu x7, 14 ua
 

@@ -311,7 +311,7 @@ def draw(layout):
     runs = [dummy_run("vdd")] + [(g, s, 0) for g, s in left_runs + right_runs] + [dummy_run("vdd")]
     load_cascode = Row(cell, "pmos", 1.0, 0.3, stack_x, LOAD_CASCODE_Y, runs)
     gates, strips = shared_source(LOAD_ROW, LOAD_NETS, "vdd")
-    load = Row(cell, "pmos", 1.0, 0.6, stack_x, LOAD_Y, [dummy_run("vdd"), (gates, strips, 0), dummy_run("vdd")])
+    load = Row(cell, "pmos", 3.0, 0.6, stack_x, LOAD_Y, [dummy_run("vdd"), (gates, strips, 0), dummy_run("vdd")])
 
     stack_right = max(load.right, load_cascode.right)
     mirror_x = stack_right + 0.8

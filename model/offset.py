@@ -23,7 +23,7 @@ KIT = {
 OFFSET_DEVICES = {
     "input pair": {"kind": "hv_pmos", "area": 200.0, "gm_ratio": 1.0, "current_ratio": 0.0513},
     "folding source": {"kind": "lv_nmos", "area": 352.0, "gm_ratio": 2.264, "current_ratio": 0.1228},
-    "load mirror": {"kind": "lv_pmos", "area": 4.2, "gm_ratio": 0.8163, "current_ratio": 0.0766},
+    "load mirror": {"kind": "lv_pmos", "area": 12.6, "gm_ratio": 1.208, "current_ratio": 0.0768},
 }
 
 # one DAC unit, 0.75 um by 10 um, at gm / I = 23.4 per V (same operating point, xseg5). The reference

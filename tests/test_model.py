@@ -101,8 +101,8 @@ def test_garbled_segment_errors_fail(parameters, errors):
 
 
 def test_population_follows_the_kit_coefficients(parameters):
-    # hand figures: pair 0.45 mV, folding sources 0.67 mV, load mirror 1.25 mV; unit 3.3 %
-    assert offset_sigma() == pytest.approx(1.488e-3, rel=0.01)
+    # hand figures: pair 0.45 mV, folding sources 0.67 mV, load mirror 1.06 mV; unit 3.3 %
+    assert offset_sigma() == pytest.approx(1.334e-3, rel=0.01)
     assert unit_sigma() == pytest.approx(0.0334, rel=0.01)
     population = Population(20000, 5)
     assert np.std(population.segment_errors[:, 0]) == pytest.approx(unit_sigma(), rel=0.03)
