@@ -82,16 +82,45 @@ Three changes fixed it:
 The delay is now 6.4 to 13.9 ns over the four corners and the crossings with the extracted core (signoff sim
 delay at each corner and crossing run), and the clamp rows show that the clamp loop settles (clamp bench).
 
-9. Drift larger after the stage-2 change (open)
------------------------------------------------
+9. Drift larger after the stage-2 change
+----------------------------------------
 
 The worst drift of 30 samples rose from 2.01 mV to 2.58 mV (signoff sim drift at tt on the extracted core, with
-the first-cut stage 2 and with the new one). pre now trips 60 to 90 mV above the mirror node, and at 125 C the
-load cascodes have 0.135 V (output side) and 0.180 V (diode side) from drain to source against a saturation
-voltage near 0.21 V, while the load devices have 0.32 V. The systematic offset therefore moves by +0.61 mV from
-27 C to 125 C at tt, where it moved by -0.23 mV before. The stack under pre has only the stage-2 device's VSG,
-about 0.45 V, for two devices. A load mirror of 2 um by 0.3 um (the same gate area, a quarter of the inversion
-coefficient) would free about 60 mV. That changes the drawn core and is not done yet. The limit of 3.0 mV holds.
+the first-cut stage 2 and with the new one). At 125 C the load cascodes under pre had 0.135 V (output side) and
+0.180 V (diode side) from drain to source against a saturation voltage near 0.21 V, while the load devices had
+0.32 V, and the systematic offset moved by +0.61 mV from 27 C to 125 C at tt. Three changes were tried against
+the drift stretch row of 1.5 mV, each with the drift bench on CI's 30 samples and the codes, delay, clamp,
+supply, op and gm1 checks at every corner with nominal devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst drift of 30
+     - Other checks
+     - Result
+   * - vbpc replica at 0.15 um by 0.18 um, to move drain voltage from the loads to their cascodes
+     - 2.44 mV
+     - all held
+     - not kept. Only about 0.415 V lies between vdd and pre at 125 C, against about 0.45 V of saturation
+       voltages for the two devices, so both can never be saturated.
+   * - load mirror at 4 um by 0.8 um (m = 7, 22.4 um^2), the stage-2 input's W/L
+     - 1.06 mV
+     - worst delay 15.09 ns (binding 30 ns, stretch 15 ns)
+     - not kept. The larger gate slows the mirror pole, and the delay stretch row is lost.
+   * - load mirror at 3 um by 0.6 um (m = 7, 12.6 um^2), the same W/L
+     - 1.89 mV
+     - worst delay 14.19 ns, every other check held
+     - kept
+
+With the stage-2 input's W/L the mirror node sits at the stage-2 trip at every temperature, and the systematic
+offset now moves by less than 0.13 mV from 27 C to either end. What remains is the mismatch share. The trim
+correction follows the PTAT step while threshold mismatch does not, so a sample's drift at 125 C grows by about
+0.13 mV per code away from code 0. The worst of CI's samples (sample 16, at code -14) gives 1.89 mV. The second
+attempt moved the input pair by 3.6 um, which reorders the extracted devices and so gives other mismatch draws,
+and its 1.06 mV is not a like-for-like figure. On the draws of --seed 1000 the two sizes gave 1.17 mV and
+1.11 mV. The stretch row needs every sample of 30 within about 11 codes of code 0, which depends on the whole
+untrimmed spread rather than on the mirror alone. It stays open with 1.89 mV.
 
 10. Wire loads in the drawn cells
 ---------------------------------
@@ -178,3 +207,13 @@ pins sit at the rails, as the buffers' outputs do, and the offsets agree with th
 at every code at tt (signoff sim codes at tt, nominal devices). A codes run now takes 36 s instead of 105 s. The
 trim search also takes one operating point per count instead of one per vote, since an operating point has no
 noise and all three votes are equal, which brings a trim run from 31 s to 18 s.
+
+18. A trip search point that fails every stepping method
+--------------------------------------------------------
+
+After the load mirror change, one trim run of CI's samples at ss_cold (sample 3) stopped in the last narrowing
+sweep of its trip search, at a step of 0.3 uV. One point within a few microvolts of the trip failed gmin
+stepping, source stepping and the transient operating point, while the sweeps before it had converged. A sweep
+that fails is now tried again half a step over, which passed on that sample (residual 0.052 mV). If that fails
+too and the previous sweep already resolves the trip to 5 uV, its level is kept and the reason is written to
+trip_notes.log in the run's folder.

@@ -36,7 +36,8 @@ eased.
      - major
      - A load mirror sized for 0.3 mV of offset puts 0.8 pF on its gate, a 7 ns pole and 27 to 34 ns of delay.
      - The mirror takes about 1 mV of the untrimmed offset sigma with 4.2 um^2 devices (PMU m=7), and the
-       trim removes it.
+       trim removes it. It later grew to 12.6 um^2 at the stage-2 input's W/L, to cut the drift (design notes,
+       item 9), and the delay row holds that size.
      - delay, drift and offset_untrimmed rows
    * - R4
      - major

@@ -7,6 +7,10 @@ schematic core (``--schematic``), because on the extracted core one codes run ta
 run about 30 s, which puts the record near 15 CPU-hours. CI's own 30 samples run on the extracted core. The
 summaries are the output of ``bench/record.py`` on the runs' folders.
 
+The record was run on the design before the load mirror grew from 1 um by 0.6 um to 3 um by 0.6 um (design
+notes, item 9), and before the codes bench moved to its finer count sweep (design notes, item 17). It has not
+been repeated since. The model's population for the present design is in the model records document.
+
 Runs of 2026-12-23
 ------------------
 

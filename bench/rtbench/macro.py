@@ -5,11 +5,12 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasureError, crossing, successive_approximation, trim_bits
-from .ngspice import Ngspice
+from .ngspice import Ngspice, SpiceError
 
 ROOT = Path(__file__).resolve().parents[2]
 
 FINEST_STEP = 1e-6
+TRIP_RESOLUTION = 5e-6
 SERVO_GAIN = 1000
 OPTRAN_DEFAULT = "1 1 1 100n 10u 0"
 
@@ -33,6 +34,7 @@ class Macro:
         if drive not in ("buffers", "direct"):
             raise ValueError(f"unknown trim drive {drive!r}")
         self.vdd = run["vdd"]
+        self.folder = run["folder"]
         self.spice = Ngspice(log=run["folder"] / "ngspice.log")
         self.spice.circuit("\n".join([
             "* rintrim command bench",
@@ -83,10 +85,27 @@ class Macro:
         else:
             raise MeasureError(f"out never crosses vdd / 2 within {guess:g} +- {span / 4:g} V")
         while step > FINEST_STEP:
-            step /= 10
-            differential, out = self.sweep(level - 15 * step, level + 15 * step, step)
+            finer = step / 10
+            try:
+                differential, out = self._narrow(level, finer)
+            except SpiceError as error:
+                # a point right at the trip can fail every stepping method; once the last sweep resolves the
+                # trip to 5 uV its level stands, and the reason goes to a file, away from the figures
+                if step > TRIP_RESOLUTION:
+                    raise
+                with (self.folder / "trip_notes.log").open("a") as notes:
+                    notes.write(f"kept the trip at a step of {step:.3g} V: {error}\n")
+                break
+            step = finer
             level = crossing(differential, out, self.vdd / 2)
         return level
+
+    def _narrow(self, level, step):
+        """A sweep of 30 steps about level, tried again half a step over if a point fails."""
+        try:
+            return self.sweep(level - 15 * step, level + 15 * step, step)
+        except SpiceError:
+            return self.sweep(level - 14.5 * step, level + 15.5 * step, step)
 
     def stage2_level(self, coarse=0.01, fine=2e-4, span=0.01):
         """pre at which out rises through vdd / 2, found with the servo holding pre at a swept level."""
