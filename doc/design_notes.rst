@@ -120,7 +120,11 @@ correction follows the PTAT step while threshold mismatch does not, so a sample'
 attempt moved the input pair by 3.6 um, which reorders the extracted devices and so gives other mismatch draws,
 and its 1.06 mV is not a like-for-like figure. On the draws of --seed 1000 the two sizes gave 1.17 mV and
 1.11 mV. The stretch row needs every sample of 30 within about 11 codes of code 0, which depends on the whole
-untrimmed spread rather than on the mirror alone. It stays open with 1.89 mV.
+untrimmed spread rather than on the mirror alone. The figures above come from signoff sim runs of each attempt.
+The CI run of the kept design (commit 4d49303) gives 1.65 mV at sample 21, because the bench fixture had been
+split into files in between (design notes, item 17). That moved the trim buffers behind the macro in the
+netlist, and sample 16 now trims to code 4 instead of -14, so the draws reach other devices. The row stays open
+with 1.65 mV.
 
 10. Wire loads in the drawn cells
 ---------------------------------

@@ -34,41 +34,44 @@ netlist extracted from the drawn layout (capacitance only).
 
 ## Results
 
-The figures below come from one `signoff run signoff/rintrim.toml` of 2026-12-23 (signoff 1.6c), in which rt_core
-is extracted and rt_bias, rt_stage2 and the standard cells are schematic. The schematic rows, where both exist,
-comes from `signoff sim signoff/rintrim.toml trim delay --schematic` of the same day, with the same seeds.
+The figures below come from `signoff run signoff/rintrim.toml` inside `.ci/run` on a clean clone of commit
+4d49303 on 2026-12-23 (signoff 1.6c), in which rt_core is extracted and rt_bias, rt_stage2 and the standard cells
+are schematic. That run ends SIGNOFF PASS, with every row of the specification measured at its corners and the
+three planted faults of the configuration caught. The datasheet (doc/datasheet.rst) has every row at every
+corner.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Residual offset after trim, 30 samples (extracted) | 0.5 mV or less | 0.307 mV | | | |
-| Residual offset after trim, 30 samples (schematic) | | 0.368 mV | | | |
+| Residual offset after trim, 30 samples | 0.5 mV or less | 0.323 mV | | | |
 | Samples trimmed to 0.6 mV or less, of 30 | at least 29 | | 30 | | |
-| Drift from 27 C to -40 C and 125 C, worst of 30 samples | 3.0 mV or less (stretch 1.5) | 2.58 mV | | | |
-| Trim step, nominal devices | 0.28 to 0.40 mV at tt, 0.20 to 0.55 mV | 0.313 to 0.319 mV | 0.229 to 0.235 mV | 0.437 to 0.453 mV | 0.473 to 0.480 mV |
-| Trim range, smaller side | 6 mV or more | 9.83 mV | 7.23 mV | 13.9 mV | 14.8 mV |
-| Smallest step, 30 samples (monotonic) | above 0 | 0.112 mV | | | |
-| Untrimmed offset sigma, 30 samples | reported | 1.58 mV | | | |
-| Delay, 10 mV overdrive, both edges (extracted) | 30 ns or less (stretch 15) | 8.3 to 10.4 ns | 9.5 to 13.9 ns | 12.2 to 12.4 ns | 10.0 to 10.1 ns |
-| Delay, 10 mV overdrive, both edges (schematic) | | 6.5 to 8.7 ns | 7.5 to 11.9 ns | 9.5 to 10.0 ns | 8.0 to 8.2 ns |
-| Supply current, out low and high | 80 uA or less | 58.9 and 61.5 uA | | | |
-| Input-referred noise, 10 kHz to 10 MHz | reported | 96.0 uV rms | 90.0 uV rms | 123 uV rms | 108 uV rms |
-| Trip on a 5 mV/ms ramp after trim (main function) | within 0.5 mV | 0.201 mV | | | |
-| Clamp margin to the stage-2 trip after a 300 mV step | 40 mV or more | 104 mV | 92 mV | 139 mV | 130 mV |
-| Clamp ripple 300 ns into the clamped interval | 1 mV or less | 0.14 mV | 0.11 mV | 0.19 mV | 0.18 mV |
+| Drift from 27 C to -40 C and 125 C, worst of 30 samples | 3.0 mV or less (stretch 1.5) | 1.65 mV | | | |
+| Trim step, nominal devices | 0.28 to 0.40 mV at tt, 0.20 to 0.55 mV | 0.314 to 0.319 mV | 0.229 to 0.235 mV | 0.438 to 0.453 mV | 0.474 to 0.480 mV |
+| Trim range, smaller side | 6 mV or more | 9.83 mV | 7.24 mV | 14.0 mV | 14.8 mV |
+| Smallest step, 30 samples (monotonic) | above 0 | 0.116 mV | | | |
+| Untrimmed offset sigma, 30 samples | reported | 1.44 mV | | | |
+| Delay, 10 mV overdrive, both edges | 30 ns or less (stretch 15) | 8.5 to 10.7 ns | 9.8 to 14.2 ns | 12.5 to 12.8 ns | 10.4 to 10.7 ns |
+| Supply current, out low and high | 80 uA or less | 58.9 and 61.6 uA | | | |
+| Input-referred noise, 10 kHz to 10 MHz | reported | 94.3 uV rms | 88.4 uV rms | 121 uV rms | 107 uV rms |
+| Trip on a 5 mV/ms ramp, trimmed by the bench's search (main function) | within 0.5 mV | 0.233 mV | | | |
+| Trip on a 5 mV/ms ramp, trimmed by the co-simulated rt_trimctl | within 0.6 mV | 0.233 mV | 0.150 mV | 0.280 mV | 0.194 mV |
+| Model against transistors at every code | 0.1 mV or less | 0.026 mV | | | |
+| Model trim yield, 100,000 parts with decision noise | reported | 99.98 % | | | |
+| Controller bench failures and unknown outputs after reset | 0 | 0 and 0 | | | |
+| Controller flow: violations, and worst setup and hold slack | 0, and 0 ns or more | 0, 6.87 ns and 0.175 ns | | | |
+| Clamp margin to the stage-2 trip after a 300 mV step | 40 mV or more | 104 mV | 92 mV | 139 mV | 128 mV |
+| Clamp ripple 300 ns into the clamped interval | 1 mV or less | 0.14 mV | 0.10 mV | 0.18 mV | 0.18 mV |
 
 The corners are tt (27 C, 1.2 V, 2.0 uA), ss_cold (ss, -40 C, 1.05 V, 1.8 uA at 27 C), ss_hot (ss, 125 C, 1.05 V,
 1.8 uA at 27 C) and ff_hot (ff, 125 C, 1.32 V, 2.2 uA at 27 C), with the bench current scaled by absolute
 temperature. The delay stretch row of 15 ns is met at every corner. The drift stretch row of 1.5 mV is missed
-(design notes, item 9). The two clamp rows are the project's own, because the pre clamps are a local feedback
-loop whose settling must be shown. The co-simulated controller, the model and the trim controller's logic and
-flow are not built yet, and signoff/pending lists each of them, so the run ends SIGNOFF OPEN. The run shared the
-machine with the 300-sample record below, so its 28 minutes of spec simulation are not CI's time. `.ci/run` on a
-clean clone with an empty HOME, alone on 8 cores, took 19.8 minutes on the same day and printed the same
-figures.
+after three recorded attempts (design notes, item 9), and signoff/pending lists it with its best figure, like the
+plan's DAC reference target (design notes, item 1). The two clamp rows are the project's own, because the pre
+clamps are a local feedback loop whose settling must be shown. The controller's slack comes from its routed
+layout at the slow and the fast Liberty corner, each with a 5 % derate. `.ci/run` took 12.8 minutes on 8 cores.
 
 ![Trip point against trim code](doc/figures/trip_vs_code.png)
 
-The figure is drawn by `doc/figures/plot_codes.py` from the codes bench's table at tt of the run above.
+The figure is drawn by `doc/figures/plot_codes.py` from the codes bench's tables of the run above.
 
 ### Drawn core
 
@@ -99,7 +102,7 @@ From `signoff sim signoff/rintrim.toml op --schematic --corner tt` (27 C, 1.2 V,
 | Folding current I_F, each side | 22.8 uA |
 | gm1, each input device | 178 uS (gm/Id 19.5 per volt, inversion coefficient 0.37) |
 | DAC unit current i0 | 28.2 nA |
-| Folding node | 0.241 V |
+| Folding node | 0.244 V |
 | Stage-2 trip (pre at the trip point) | 0.748 V |
 | pre with the input 50 mV below and above the trip | 0.633 V and 0.851 V |
 | DAC reference diode VGS | 8.0 UT (3.45 UT at ff_hot) |
@@ -114,19 +117,27 @@ Two commands do all the set-up on a fresh machine with the PDK and the tools bel
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python requirements, then runs the main bench (trim by the controller's algorithm, then the slow ramp) on the whole macro at tt |
-| `make test` | installs the Python requirements, then runs the tests of the measurement code (pytest) |
+| `make typical` | installs the Python requirements, builds, then runs the main bench (trim by the controller's algorithm, then the slow ramp) on the whole macro at tt |
+| `make test` | installs the Python requirements, then runs the tests of the measurement code, the model and the flow's report reading (pytest) |
 
-`make signoff` runs `signoff run` on every configuration in signoff/ (rintrim.toml for the macro and rt_core.toml
-for the drawn core). `make layout` draws the core into build/layout/rt_core.gds, and `make figures` redraws the
-two pictures.
-`.ci/run` does the same as CI: it installs the requirements, builds, runs the tests, runs sign-off on every
-configuration and prints signoff/pending.
+| Command | What it does |
+|---|---|
+| `make signoff` | `signoff run` on every configuration in signoff/ (rintrim.toml for the macro, rt_core.toml for the drawn core) |
+| `make layout` | draws the core into build/layout/rt_core.gds |
+| `make figures` | redraws the datasheet's pictures and its results table from the last `make signoff` run, after a delay run at five temperatures and two supplies |
+| `make model-records` | the model's long records: linearity over 300 parts and drift over 100,000 trimmed parts |
+| `make record` | 300 mismatch samples of the trim and codes benches on transistors (many CPU-hours) |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges |
+
+`.ci/run` does the same as CI: it checks for the tools, installs the requirements, builds, runs the tests, runs
+sign-off on every configuration and prints signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (and its
-shared library), the IHP SG13G2 PDK under PDK_ROOT and Python 3.11. Python packages come from PyPI (numpy, scipy,
-matplotlib, pytest, and klayout, whose package loads the PDK's PCells). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
-every failing item is on the pending list, which is the state of this release.
+shared library), the IHP SG13G2 PDK under PDK_ROOT, Verilator (through ngspice's vlnggen) for the
+co-simulation, Icarus Verilog for the controller's bench, Yosys and OpenROAD with OpenROAD-flow-scripts under
+FLOW_HOME for the controller's flow, and Python 3.11. Python packages come from PyPI (numpy, scipy, matplotlib,
+pytest, and klayout, whose package loads the PDK's PCells). Only a last line of SIGNOFF PASS from `signoff run`
+is signed off.
 
 ## Pins
 
@@ -143,8 +154,11 @@ every failing item is on the pending list, which is the state of this release.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file, with rintrim.spice at the top |
+| rtl/ | rt_trimctl.sv, the trim controller |
 | layout/ | the core's klayout.db script (rt_core.py), its two blocks (preamp.py, trimdac.py) and the PDK helpers |
-| bench/ | ngspice decks (delay, supply, noise, clamp, op, gm1, core_dac), command benches (trim, drift, codes, zcd), their shared code in bench/rtbench, the record summary and the crossing corners |
+| bench/ | ngspice decks (delay, supply, noise, clamp, op, gm1, core_dac, cosim), command benches (trim, drift, codes, zcd, model, logic), their shared code in bench/rtbench, the controller's testbenches in bench/logic, the co-simulation wrapper in bench/cosim, the record summary and the crossing corners |
+| model/ | the model of offset against code, temperature and noise, and its records script |
+| flow/ | the controller's OpenROAD flow configuration, constraints and run script |
 | signoff/ | rintrim.toml, the locked limits copy rintrim.limits.toml, rt_core.toml for the drawn core, and pending |
-| tests/ | tests of the measurement code, tests/cases with ngspice logs and decks, tests/faults with the planted faults |
-| doc/ | design review, design notes, crossing table, mismatch record and figures |
+| tests/ | tests of the measurement code, the model and the flow's report reading, tests/cases with their inputs, tests/faults with the planted faults |
+| doc/ | datasheet, trim procedure, design review, design notes, crossing table, mismatch record, model records and figures |
