@@ -86,11 +86,19 @@ wrong folding node, fails LVS there. The core is 147.1 um by 78.7 um (11,569 um^
 The picture is drawn by `doc/figures/plot_layout.py build/layout/rt_core.gds` from the GDS that `make layout`
 writes.
 
-### Mismatch record and crossings
+### Records and crossings
 
 `make record` runs trim at tt and ss_cold and codes at tt on 300 mismatch samples each, outside CI. Its result is
-in doc/mismatch_record.rst. `make crossings` runs the delay, codes, clamp, op and gm1 benches at the crossings of
-the supply, temperature and process ranges, and doc/crossings.rst holds its table.
+in doc/mismatch_record.rst, and it was run before the load mirror change. `make model-records` gives the model's
+linearity over 300 parts and drift over 100,000 trimmed parts of the present design (doc/model_records.rst).
+`make crossings` runs the delay, codes, clamp, op and gm1 benches at the crossings of the supply, temperature and
+process ranges, and doc/crossings.rst holds its table.
+
+### Trim
+
+The trim procedure for the tester is in doc/trim_procedure.rst. rt_trimctl (rtl/rt_trimctl.sv) runs the search
+in 68 cycles of a 1 MHz clock, and the co-simulation bench shows it trimming the whole macro on transistors at
+every corner.
 
 ### Operating point
 
