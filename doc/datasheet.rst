@@ -96,10 +96,10 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure below is simulated by `signoff run` over the four corners of the sign-off. "extracted core" means
+Every figure below is simulated by ``signoff run`` over the four corners of the sign-off. "extracted core" means
 that rt_core, which holds every device whose mismatch or parasitics reach the offset, is simulated from its
 capacitance extracted from the drawn layout, while rt_bias, rt_stage2 and the standard cells of the bench are
-schematics. signoff labels these runs as schematic in its own tables, because not every block is drawn.
+schematics. signoff's own tables label these runs as on the schematic.
 Rows with 30 samples are fixed-seed mismatch runs at tt. The co-simulation row trims the whole macro by rt_trimctl
 itself, in Verilator through d_cosim, and then measures the trip on the same slow ramp as the function row.
 
@@ -218,7 +218,7 @@ own LVS step fails as installed and is not run.
    * - Hold slack, slow and fast
      - 0.564 ns and 0.175 ns
 
-These come from ``signoff sim signoff/rintrim.toml flow`` of 2026-12-23. The slow Liberty of the PDK is at
+These come from the flow bench in the clean-clone run of commit 4d49303 on 2026-12-23. The slow Liberty of the PDK is at
 1.08 V and 125 C, which is close to but above the macro's 1.05 V minimum.
 
 Model

@@ -26,7 +26,7 @@ rt_bias, so all of them see the reference's VDS. idac is cascoded by a PCU from 
 0.58 V at tt and at most 0.72 V at ss, -40 C.
 
 3. Pre clamp window wider than planned (fixed, see item 8)
----------------------------------------------------------
+----------------------------------------------------------
 
 One clamp device changes its current by a decade in 73 to 97 mV, so keeping it under 1 nA at 50 mV from the
 stage-2 trip and near the full tail current at the clamp level needs about 0.3 V between the two. pre therefore
