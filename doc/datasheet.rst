@@ -31,7 +31,7 @@ Block diagram
 The input pair is an sg13_hv_pmos pair in its own n-well, with a cascoded PMOS mirror as its load. Each folding
 node sinks a fixed current plus DAC units of current i0, and the code steers units between foldp and foldn. The
 difference current 2 c i0 shifts the offset by 2 c i0 / gm1. The units and the tail both follow the PTAT bench
-current, so the step grows with temperature as gm1 falls. The second stage is a PMOS common-source stage with an
+current, so the step grows with temperature with i0 while gm1 stays nearly constant. The second stage is a PMOS common-source stage with an
 inverter. Its input, pre, is held within about 0.1 V of the stage-2 trip by two clamps with local gain, so the
 folding nodes never collapse during a large overdrive.
 

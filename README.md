@@ -9,7 +9,8 @@ The trim works inside the preamplifier's own current sources. The preamplifier i
 sg13_hv_pmos input pair. Its NMOS folding current on each side is a fixed source plus binary-weighted DAC units,
 and the code steers units from one side to the other. The difference current shifts the offset by 2 c i0 / gm1
 and adds no supply current. The units and the tail both follow the PTAT bench current, so the step grows with
-temperature as gm1 falls.
+temperature with i0 while gm1 stays nearly constant (0.23 mV at -40 C and 0.46 mV at 125 C
+at tt, from the model records).
 
 ```
            ibias (PTAT, 2 uA at 27 C)
