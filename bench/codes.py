@@ -20,22 +20,7 @@ def main():
     run = corner()
     macro = Macro(run, drive="direct")
     zero = count_of_code(0)
-    macro.set_count(zero)
-    untrimmed = macro.trip()
-    try:
-        offsets = macro.offsets(macro.stage2_level(), FRACTION)
-        if np.max(np.abs(offsets)) > PLAUSIBLE:
-            raise SpiceError(f"servo sweep reached {np.max(np.abs(offsets)) * 1e3:.4g} mV")
-        searched = 0
-    except SpiceError as error:
-        # the reason goes to a file, since signoff voids a run whose output carries ngspice's error text
-        (run["folder"] / "servo_failure.log").write_text(f"{error}\n")
-        offsets = searched_offsets(macro)
-        searched = len(offsets)
-
-    # the servo and the trip search must agree at code 0
-    if abs(offsets[zero] - untrimmed) > AGREEMENT:
-        raise SystemExit(f"servo and trip search differ at code 0: {offsets[zero] * 1e3:.4f} and {untrimmed * 1e3:.4f} mV")
+    offsets, untrimmed, searched = measured_offsets(macro, run["folder"])
 
     np.savetxt(run["folder"] / "codes.csv", np.column_stack([list(CODES), offsets * 1e3]),
                delimiter=",", header="code,trip_mv", comments="", fmt=["%d", "%.6f"])
@@ -46,6 +31,31 @@ def main():
     report("untrimmed_mv", offsets[zero] * 1e3)
     report("servo_error_uv", (offsets[zero] - untrimmed) * 1e6)
     report("searched_codes", searched)
+
+
+def measured_offsets(macro, folder):
+    """Trip points at all 64 codes, the trip search's point at code 0, and how many codes were searched.
+
+    The servo sweep gives every code at once. When it fails, every code is found by trip search instead.
+    """
+    zero = count_of_code(0)
+    macro.set_count(zero)
+    untrimmed = macro.trip()
+    try:
+        offsets = macro.offsets(macro.stage2_level(), FRACTION)
+        if np.max(np.abs(offsets)) > PLAUSIBLE:
+            raise SpiceError(f"servo sweep reached {np.max(np.abs(offsets)) * 1e3:.4g} mV")
+        searched = 0
+    except SpiceError as error:
+        # the reason goes to a file, since signoff voids a run whose output carries ngspice's error text
+        (folder / "servo_failure.log").write_text(f"{error}\n")
+        offsets = searched_offsets(macro)
+        searched = len(offsets)
+
+    # the servo and the trip search must agree at code 0
+    if abs(offsets[zero] - untrimmed) > AGREEMENT:
+        raise SystemExit(f"servo and trip search differ at code 0: {offsets[zero] * 1e3:.4f} and {untrimmed * 1e3:.4f} mV")
+    return offsets, untrimmed, searched
 
 
 def searched_offsets(macro):

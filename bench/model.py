@@ -13,18 +13,14 @@ from model.offset import Population, deviations, offsets
 from model.parameters import Parameters, write_parameters
 from model.trim import search, trim_yield
 from rtbench.macro import Macro, corner, report
-from rtbench.measure import count_of_code
 from rtbench.ngspice import SpiceError
 
 # codes puts bench/ first on the path when it loads, so it comes after the model package
-from codes import searched_offsets  # noqa: E402
+from codes import measured_offsets  # noqa: E402
 
 PARTS = 100_000
 POPULATION_SEED = 1
 NOISE_SEED = 2
-AGREEMENT = 5e-6
-PLAUSIBLE = 0.05
-FRACTION = 16
 SPECTRUM = re.compile(r"^(?:Current\s+)?(noise\d+)\s.*\(Noise Spectral Density Curves\)$")
 
 BIAS = [
@@ -113,28 +109,10 @@ class Blocks:
         return max(names, key=lambda name: int(name.removeprefix("noise")))
 
 
-def transistor_offsets(macro, run):
-    """Trip points of the whole macro at all 64 codes, as the codes bench takes them."""
-    zero = count_of_code(0)
-    macro.set_count(zero)
-    untrimmed = macro.trip()
-    try:
-        found = macro.offsets(macro.stage2_level(), FRACTION)
-        if np.max(np.abs(found)) > PLAUSIBLE:
-            raise SpiceError(f"servo sweep reached {np.max(np.abs(found)) * 1e3:.4g} mV")
-    except SpiceError as error:
-        # the reason goes to a file, since signoff voids a run whose output carries ngspice's error text
-        (run["folder"] / "servo_failure.log").write_text(f"{error}\n")
-        found = searched_offsets(macro)
-    if abs(found[zero] - untrimmed) > AGREEMENT:
-        raise SystemExit(f"servo and trip search differ at code 0: {found[zero] * 1e3:.4f} and {untrimmed * 1e3:.4f} mV")
-    return found
-
-
 def main():
     run = corner()
     macro = Macro(run, drive="direct")
-    transistors = transistor_offsets(macro, run)
+    transistors, _, _ = measured_offsets(macro, run["folder"])
 
     blocks = Blocks(run, macro.spice)
     level = blocks.stage2_level()
