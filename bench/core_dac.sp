@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vdigital vdigital 0 {vdd}
 bptat 0 ibias i = iptat*(temper+273.15)/300.15
 rptat ibias 0 100meg
-xbias vdd 0 ibias vbn vbnc vbp vbpc idac rt_bias
+xbias vdd 0 ibias vdigital vbn vbnc vbp vbpc idac ready rt_bias
 
 * inputs at 0 V through the source impedance, pre held where stage 2 trips
 rinp inp 0 2k
@@ -20,7 +20,7 @@ xdrive2 trim2 code2 vdigital 0 sg13g2_buf_1
 xdrive1 trim1 code1 vdigital 0 sg13g2_buf_1
 xdrive0 trim0 code0 vdigital 0 sg13g2_buf_1
 
-xcore vdd 0 inp inn pre vbp vbpc vbnc vbn idac trim5 trim4 trim3 trim2 trim1 trim0 rt_core
+xcore vdd 0 inp inn pre vbp vbpc vbnc vbn idac 0 trim5 trim4 trim3 trim2 trim1 trim0 rt_core
 
 * one code step moves 2 i0 between the folding nodes
 .control

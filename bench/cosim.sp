@@ -16,7 +16,10 @@ rinp inps inp 2k
 vinn inns 0 dc 0
 rinn inns inn 2k
 
-xdut vdd 0 inp inn ibias trim5 trim4 trim3 trim2 trim1 trim0 out rintrim
+xtie_en en vdigital 0 sg13g2_tiehi
+xtie_centre centre vdigital 0 sg13g2_tielo
+xdut vdd 0 inp inn ibias en centre trim5 trim4 trim3 trim2 trim1 trim0 out ready rintrim
+xready_load ready_load ready vdigital 0 sg13g2_buf_1
 
 * next stage and wire
 xload load out vdigital 0 sg13g2_buf_1

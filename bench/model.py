@@ -28,17 +28,17 @@ BIAS = [
     "vdigital vdigital 0 {vdd}",
     "bptat 0 ibias i = iptat*(temper+273.15)/300.15",
     "rptat ibias 0 100meg",
-    "xbias vdd 0 ibias vbn vbnc vbp vbpc idac rt_bias",
+    "xbias vdd 0 ibias vdigital vbn vbnc vbp vbpc idac ready rt_bias",
 ]
 CORE = [
     "rinp inps inp 2k noisy=0",
     "rinn inn 0 2k noisy=0",
     f".include {ROOT / 'bench/code.spice'}",
     *[f"xdrive{bit} trim{bit} code{bit} vdigital 0 sg13g2_buf_1" for bit in range(6)],
-    "xcore vdd 0 inp inn pre vbp vbpc vbnc vbn idac trim5 trim4 trim3 trim2 trim1 trim0 rt_core",
+    "xcore vdd 0 inp inn pre vbp vbpc vbnc vbn idac 0 trim5 trim4 trim3 trim2 trim1 trim0 rt_core",
 ]
 STAGE2 = [
-    "xstage2 vdd 0 pre vbp vbn out rt_stage2",
+    "xstage2 vdd 0 pre vbp vbn ready out rt_stage2",
     "xload load out vdigital 0 sg13g2_buf_1",
     "cwire out 0 10f",
 ]

@@ -1,4 +1,4 @@
-.subckt rt_bias vdd vss ibias vbn vbnc vbp vbpc idac
+.subckt rt_bias vdd vss ibias en vbn vbnc vbp vbpc idac ready
 
 * reference
 * the cascode diode lifts the ibias pin to about 0.6 V and gives the sinks below the same vds as the reference
@@ -28,6 +28,12 @@ Xvbpc_cascode vbpc vbpc vbpc_upper vdd sg13_lv_pmos w=1u l=0.3u $ pcu at 2 ua, s
 * short pair in place of the mirror device, so its drop follows the pmu saturation voltage plus about 70 mV
 Xvbpc_upper vbpc_upper vbpc vbpc_lower vdd sg13_lv_pmos w=0.15u l=0.25u $ length sets the mirror vsd
 Xvbpc_lower vbpc_lower vbpc vdd vdd sg13_lv_pmos w=0.15u l=0.25u $ same as upper
+
+* bias good, first cut: ready follows en
+Xready_p ready_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ static level, near minimum
+Xready_n ready_b en vss vss sg13_lv_nmos w=0.3u l=0.13u $ static level, near minimum
+Xready_out_p ready ready_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives one buffer
+Xready_out_n ready ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives one buffer
 
 * wiring
 Xwire_vbn vbn vss cparasitic c=10f

@@ -1,4 +1,4 @@
-.subckt rt_stage2 vdd vss pre vbp vbn out
+.subckt rt_stage2 vdd vss pre vbp vbn ready out
 
 * gain stage
 Xinput s2o pre vdd vdd sg13_lv_pmos w=2u l=0.4u $ w/l of 5 lifts the trip to about 0.6 v at ss, 125 c, on 0.8 um2 of gate

@@ -1,4 +1,4 @@
-.subckt rt_trimdac vdd vss foldp foldn vbn idac trim5 trim4 trim3 trim2 trim1 trim0
+.subckt rt_trimdac vdd vss foldp foldn vbn idac centre trim5 trim4 trim3 trim2 trim1 trim0
 
 * fixed folding sources
 Xfixp foldp vbn vss vss sg13_lv_nmos w=8u l=4u m=11 $ fold unit, 11 x 2 ua
@@ -15,6 +15,7 @@ Xseg3 seg3 idac vss vss sg13_lv_nmos w=0.75u l=10u m=8 $ weight 8
 Xseg4 seg4 idac vss vss sg13_lv_nmos w=0.75u l=10u m=16 $ weight 16
 Xseg5 seg5 idac vss vss sg13_lv_nmos w=0.75u l=10u m=32 $ weight 32
 Xbalance foldn idac vss vss sg13_lv_nmos w=0.75u l=10u m=1 $ one unit so code 0 gives zero difference
+Xcentre centre_unit idac vss vss sg13_lv_nmos w=0.75u l=10u m=1 $ centring unit, half a step on foldn
 
 * steering switches
 Xsteerp0 foldp trim0 seg0 vss sg13_lv_nmos w=1u l=0.13u $ under 2 mv drop at 32 units
@@ -31,6 +32,9 @@ Xsteern4 foldn trim4_b seg4 vss sg13_lv_nmos w=1u l=0.13u $ same as its pair
 * the sign bit is inverted, so the 32-unit segment sits on foldp at code 0
 Xsteerp5 foldp trim5_b seg5 vss sg13_lv_nmos w=1u l=0.13u $ under 2 mv drop at 32 units
 Xsteern5 foldn trim5 seg5 vss sg13_lv_nmos w=1u l=0.13u $ same as its pair
+
+* centring switch, open while centre is low so the unit carries nothing
+Xsteerc foldn centre centre_unit vss sg13_lv_nmos w=1u l=0.13u $ same as the steering switches
 
 * bit complements
 Xinvp0 trim0_b trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ static level, near minimum

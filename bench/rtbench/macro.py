@@ -54,6 +54,9 @@ class Macro:
         trim_bits(count)
         self.spice.command(f"alter vcount dc={count}")
 
+    def set_centre(self, on):
+        self.spice.command(f"alter vcentre dc={self.vdd if on else 0.0}")
+
     def set_temperature(self, temp):
         self.spice.command(f"option temp={temp}")
 
