@@ -66,13 +66,14 @@ model-records: setup all
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI
 # (op and gm1 read device currents by instance name, so they run on the schematic)
 CROSSINGS := "tt --at temp=125 --at vdd=1.05" "ss_hot" "ff_hot --at vdd=1.05" "ss_cold" "ff_hot --at temp=-40" \
-	"ff_hot_wcs" "ss_cold_bcs"
+	"ff_hot_wcs" "ss_cold_bcs" "fs_cold" "fs_hot" "sf_cold" "sf_hot" "ff_hot --at temp=-40 --at vdd=1.05" \
+	"tt --at temp=-40 --at vdd=1.32" "ss_hot_bcs" "ss_cold_high" "ff_hot_low"
 crossings: setup all
 	for crossing in $(CROSSINGS); do \
 		for bench in op gm1; do \
 			signoff sim bench/crossings.toml $$bench --schematic --corner $$crossing --out build/crossings/$$bench | head -n 1; \
 		done; \
-		for bench in codes delay clamp; do \
+		for bench in codes delay clamp supply; do \
 			signoff sim bench/crossings.toml $$bench --samples 0 --corner $$crossing --out build/crossings/$$bench | head -n 1; \
 		done; \
 	done
