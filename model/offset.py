@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 from .parameters import ModelError, Parameters
@@ -6,6 +8,30 @@ COUNTS = np.arange(64)
 ZERO = 32
 WEIGHTS = 2 ** np.arange(6)
 BITS = (COUNTS[:, None] >> np.arange(6)) & 1
+
+
+@dataclass(frozen=True, eq=False)
+class Dac:
+    """Segment weights in units, and which segments sit on foldp at each count (64 rows, 0 or 1)."""
+
+    name: str
+    weights: np.ndarray
+    select: np.ndarray
+
+    def __post_init__(self):
+        weights, select = np.asarray(self.weights), np.asarray(self.select)
+        if weights.ndim != 1 or select.shape != (64, weights.size):
+            raise ModelError(f"{self.name}: need one select column a segment over 64 counts")
+        if not np.array_equal(select @ weights, COUNTS) or weights.sum() != 63:
+            raise ModelError(f"{self.name}: the segments on foldp must add up to the count")
+
+
+BINARY = Dac("binary", WEIGHTS, BITS)
+
+# the upper two bits as three 16-unit segments, switched on one by one as N[5:4] rises, so that no carry
+# swaps more than 16 units against 15
+THERMOMETER = Dac("thermometer", np.array([1, 2, 4, 8, 16, 16, 16]),
+                  np.column_stack([BITS[:, :4], *[(COUNTS >> 4) > level for level in range(3)]]).astype(int))
 
 # pelgrom coefficients of the kit's mismatch library, delvto in V um and factuo as a share in um, each for
 # one device and divided by sqrt(W L m)
@@ -49,41 +75,54 @@ def unit_sigma(area=UNIT_AREA, gm_over_current=UNIT_GM_OVER_CURRENT, kind="lv_nm
     return float(np.hypot(gm_over_current * threshold, factor) / np.sqrt(area))
 
 
-def _errors(segment_errors, balance_error):
-    segment_errors = np.zeros(6) if segment_errors is None else np.asarray(segment_errors, dtype=float)
-    if segment_errors.ndim not in (1, 2) or segment_errors.shape[-1] != 6:
-        raise ModelError("segment errors need 6 values a part, segment 0 first")
+def _unit_errors(values, parts, name):
+    values = np.zeros(parts) if values is None else np.asarray(values, dtype=float)
+    if values.shape != parts:
+        raise ModelError(f"the {name} unit needs one error a part")
+    return values
+
+
+def _errors(segment_errors, balance_error, centre_error, dac):
+    segments = dac.weights.size
+    segment_errors = np.zeros(segments) if segment_errors is None else np.asarray(segment_errors, dtype=float)
+    if segment_errors.ndim not in (1, 2) or segment_errors.shape[-1] != segments:
+        raise ModelError(f"segment errors need {segments} values a part, segment 0 first")
     parts = segment_errors.shape[:-1]
-    balance_error = np.zeros(parts) if balance_error is None else np.asarray(balance_error, dtype=float)
-    if balance_error.shape != parts:
-        raise ModelError("the balance unit needs one error a part")
-    if not (np.all(np.isfinite(segment_errors)) and np.all(np.isfinite(balance_error))):
+    balance_error = _unit_errors(balance_error, parts, "balance")
+    centre_error = _unit_errors(centre_error, parts, "centring")
+    if not all(np.all(np.isfinite(values)) for values in (segment_errors, balance_error, centre_error)):
         raise ModelError("an error is not finite")
-    return segment_errors, balance_error
+    return segment_errors, balance_error, centre_error
 
 
-def dac_difference(segment_errors=None, balance_error=None):
+def dac_difference(segment_errors=None, balance_error=None, centre=False, centre_error=None, dac=BINARY):
     """Units on foldp less units on foldn at every count, each segment scaled by its own current error.
 
-    Without errors this is 2 N - 64, zero at code 0. With errors of shape (parts, 6) the result is
-    (parts, 64).
+    Without errors this is 2 N - 64, zero at code 0, and one unit less with the centring unit on foldn.
+    With errors of shape (parts, segments) the result is (parts, 64).
     """
-    segment_errors, balance_error = _errors(segment_errors, balance_error)
-    weights = WEIGHTS * (1 + segment_errors)
-    foldp = weights @ BITS.T
-    foldn = weights @ (1 - BITS).T + (1 + balance_error)[..., None]
+    segment_errors, balance_error, centre_error = _errors(segment_errors, balance_error, centre_error, dac)
+    weights = dac.weights * (1 + segment_errors)
+    foldp = weights @ dac.select.T
+    foldn = weights @ (1 - dac.select).T + (1 + balance_error)[..., None]
+    if centre:
+        foldn = foldn + (1 + centre_error)[..., None]
     return foldp - foldn
 
 
-def offsets(parameters, segment_errors=None, balance_error=None, mismatch=0.0):
+def offsets(parameters, segment_errors=None, balance_error=None, mismatch=0.0, centre=False, centre_error=None,
+            dac=BINARY):
     """Vos at counts 0 to 63: Vos(0) less the DAC's move from code 0, in units of i0 / gm1.
 
     Vos(0) is the systematic offset plus the mismatch term plus the DAC's own imbalance at code 0, which is
-    zero for nominal devices.
+    zero for nominal devices. With centre set, the centring unit sinks from foldn and raises every offset by
+    its own current over gm1, half a nominal step.
     """
     if not isinstance(parameters, Parameters):
         raise ModelError("offsets need a Parameters record")
-    difference = dac_difference(segment_errors, balance_error)
+    if not isinstance(centre, (bool, np.bool_)):
+        raise ModelError("centre is on or off")
+    difference = dac_difference(segment_errors, balance_error, centre, centre_error, dac)
     mismatch = np.asarray(mismatch, dtype=float)
     if mismatch.shape not in ((), difference.shape[:-1]) or not np.all(np.isfinite(mismatch)):
         raise ModelError("the mismatch term needs one finite value a part")
@@ -93,21 +132,25 @@ def offsets(parameters, segment_errors=None, balance_error=None, mismatch=0.0):
 
 
 class Population:
-    """A fixed-seed draw of parts: segment and balance-unit current errors and the rest of Vos(0)."""
+    """A fixed-seed draw of parts: segment, balance and centring unit current errors and the rest of Vos(0)."""
 
-    def __init__(self, parts, seed, unit=None, offset=None):
+    def __init__(self, parts, seed, unit=None, offset=None, dac=BINARY):
         if not isinstance(parts, (int, np.integer)) or parts < 1:
             raise ModelError("a population needs a positive whole number of parts")
         unit = unit_sigma() if unit is None else unit
         offset = offset_sigma() if offset is None else offset
+        self.dac = dac
         generator = np.random.default_rng(seed)
-        self.segment_errors = generator.standard_normal((parts, 6)) * unit / np.sqrt(WEIGHTS)
+        self.segment_errors = generator.standard_normal((parts, dac.weights.size)) * unit / np.sqrt(dac.weights)
         self.balance_error = generator.standard_normal(parts) * unit
         self.mismatch = generator.standard_normal(parts) * offset
+        # drawn last, so the draws above stay those of a population without the centring unit
+        self.centre_error = generator.standard_normal(parts) * unit
 
-    def offsets(self, parameters):
+    def offsets(self, parameters, centre=False):
         """Vos at every count for every part. Threshold mismatch stays put while i0 / gm1 follows the corner."""
-        return offsets(parameters, self.segment_errors, self.balance_error, self.mismatch)
+        return offsets(parameters, self.segment_errors, self.balance_error, self.mismatch, centre, self.centre_error,
+                       self.dac)
 
 
 def deviations(model, transistors):

@@ -55,3 +55,42 @@ def trim_yield(offsets, counts, window=WINDOW):
     left = residuals(offsets, counts)
     saturated = (counts == 0) | (counts == 63)
     return float(100 * np.mean((np.abs(left) <= window) & ~saturated))
+
+
+def centred_search(centred, running, noise_rms=0.0, seed=None, votes=VOTES):
+    """The search with the centring unit on, and the residual it leaves with the unit off.
+
+    centred and running are the offsets of the same parts with centre high and low. Returns the final counts
+    and the residuals at those counts, read from running.
+    """
+    centred, running = _offset_table(centred), _offset_table(running)
+    if centred.shape != running.shape:
+        raise ModelError("centred and running offsets must cover the same parts")
+    counts = search(centred, noise_rms, seed, votes)
+    return counts, residuals(running, counts)
+
+
+def worst_of_groups(values, group):
+    """Largest magnitude in each run of group values, in order; a remainder shorter than group is dropped."""
+    values = np.abs(np.asarray(values, dtype=float))
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ModelError("need finite values in one vector")
+    if not isinstance(group, (int, np.integer)) or group < 1 or values.size < group:
+        raise ModelError("need at least one whole group")
+    whole = values.size // group * group
+    return values[:whole].reshape(-1, group).max(axis=1)
+
+
+def residual_tail(values, limits=(0.4e-3, 0.5e-3), percentiles=(50, 99, 99.99), group=30, confidence=95):
+    """Percentiles of |residual|, the share above each limit, and the worst of group parts.
+
+    The worst of group comes from consecutive groups of the population, and is given at the stated
+    percentile over those groups. Percentiles and limits are in the residuals' own unit, shares in percent.
+    """
+    magnitude = np.abs(np.asarray(values, dtype=float))
+    if magnitude.ndim != 1 or magnitude.size == 0 or not np.all(np.isfinite(magnitude)):
+        raise ModelError("need finite residuals in one vector")
+    figures = {f"p{percentile:g}": float(np.percentile(magnitude, percentile)) for percentile in percentiles}
+    figures |= {f"above_{limit:g}": float(100 * np.mean(magnitude > limit)) for limit in limits}
+    figures[f"worst_of_{group}_p{confidence:g}"] = float(np.percentile(worst_of_groups(magnitude, group), confidence))
+    return figures

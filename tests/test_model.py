@@ -10,11 +10,11 @@ import numpy as np
 import pytest
 
 from model.blocks import balance, band_noise, decision_noise, rising_crossing, stage2_level, unit_current
-from model.offset import (BITS, COUNTS, ZERO, Population, dac_difference, deviations, offset_sigma, offsets,
-                          unit_sigma, worst)
+from model.offset import (BINARY, BITS, COUNTS, THERMOMETER, ZERO, Dac, Population, dac_difference, deviations,
+                          offset_sigma, offsets, unit_sigma, worst)
 from model.parameters import ModelError, Parameters, read_parameters, write_parameters
 from model.records import drift, linearity
-from model.trim import residuals, search, trim_yield
+from model.trim import centred_search, residual_tail, residuals, search, trim_yield, worst_of_groups
 
 CASES = ROOT / "tests/cases"
 STEP = 0.25e-3
@@ -112,6 +112,49 @@ def test_population_follows_the_kit_coefficients(parameters):
     assert np.array_equal(population.offsets(parameters), again.offsets(parameters))
 
 
+def test_centring_unit_raises_every_offset_by_its_own_half_step(parameters):
+    assert np.allclose(offsets(parameters, centre=True) - offsets(parameters), STEP / 2)
+    errors = np.zeros((2, 6))
+    shifted = offsets(parameters, errors, np.zeros(2), 0.0, True, np.array([0.1, -0.2])) - offsets(parameters, errors)
+    assert np.allclose(shifted[0], 1.1 * STEP / 2) and np.allclose(shifted[1], 0.8 * STEP / 2)
+    # the unit's error acts only while centre is high
+    assert np.allclose(offsets(parameters, centre_error=0.5), offsets(parameters))
+
+
+@pytest.mark.parametrize("change", [{"centre_error": np.array([0.1, 0.2])}, {"centre_error": np.nan},
+                                    {"centre": 1}])
+def test_garbled_centring_unit_fails(parameters, change):
+    with pytest.raises(ModelError):
+        offsets(parameters, **change)
+
+
+def test_population_keeps_its_draws_and_adds_the_centring_unit(parameters):
+    population = Population(20000, 5)
+    generator = np.random.default_rng(5)
+    assert np.array_equal(population.segment_errors, generator.standard_normal((20000, 6)) * unit_sigma()
+                          / np.sqrt(2 ** np.arange(6)))
+    assert np.array_equal(population.balance_error, generator.standard_normal(20000) * unit_sigma())
+    assert np.array_equal(population.mismatch, generator.standard_normal(20000) * offset_sigma())
+    assert np.std(population.centre_error) == pytest.approx(unit_sigma(), rel=0.03)
+    moved = population.offsets(parameters, centre=True) - population.offsets(parameters)
+    assert np.allclose(moved, (1 + population.centre_error[:, None]) * STEP / 2)
+
+
+def test_thermometer_dac_is_linear_and_carries_16_against_15(parameters):
+    assert np.array_equal(dac_difference(dac=THERMOMETER), 2 * COUNTS - 64)
+    errors = np.array([0, 0, 0, 0, 0, 0.1, 0])
+    steps = -np.diff(offsets(parameters, errors, dac=THERMOMETER))
+    # the second 16-unit segment turns on at count 32 and stays on
+    assert steps[31] == pytest.approx(2.6 * STEP)
+    assert np.allclose(np.delete(steps, 31), STEP)
+    with pytest.raises(ModelError):
+        offsets(parameters, np.zeros(6), dac=THERMOMETER)
+    with pytest.raises(ModelError):
+        Dac("short", np.array([1, 2, 4, 8, 16, 31]), BITS)
+    assert Population(10, 1, dac=THERMOMETER).segment_errors.shape == (10, 7)
+    assert BINARY.weights.sum() == 63
+
+
 def test_drift_scales_the_trim_and_keeps_the_mismatch(parameters):
     population = Population(4, 7)
     hot = replace(parameters, i0=1.5 * parameters.i0, vos_systematic=parameters.vos_systematic + 0.1e-3)
@@ -196,6 +239,46 @@ def test_search_noise_needs_a_seed_and_repeats(parameters):
 def test_search_refuses_garbled_offsets(table):
     with pytest.raises(ModelError):
         search(table)
+
+
+@pytest.mark.parametrize("untrimmed", [1.0e-3, -1.0e-3, 0.13e-3, -2.51e-3])
+def test_centred_search_leaves_half_a_step_either_way(parameters, untrimmed):
+    table = offsets(replace(parameters, vos_systematic=untrimmed))[None]
+    centred = offsets(replace(parameters, vos_systematic=untrimmed), centre=True)[None]
+    counts, left = centred_search(centred, table)
+    assert counts[0] == search(centred)[0]
+    assert -STEP / 2 < left[0] <= STEP / 2
+    assert left[0] == pytest.approx(table[0, counts[0]])
+    # the plain search leaves 0 to 1 step on the same part
+    assert 0 < residuals(table, search(table))[0] <= STEP
+
+
+def test_centred_search_refuses_mismatched_tables(parameters):
+    table = offsets(parameters)[None]
+    with pytest.raises(ModelError):
+        centred_search(np.vstack([table, table]), table)
+
+
+def test_residual_tail_known_answer_in_both_orders():
+    values = np.concatenate([np.full(90, 0.1e-3), np.full(9, -0.45e-3), [0.6e-3]])
+    for order in (values, values[::-1]):
+        figures = residual_tail(order, group=10, confidence=50)
+        assert figures["p50"] == pytest.approx(0.1e-3)
+        assert figures["above_0.0004"] == pytest.approx(10.0)
+        assert figures["above_0.0005"] == pytest.approx(1.0)
+        assert figures["p99.99"] == pytest.approx(0.6e-3, rel=0.01)
+    assert np.allclose(worst_of_groups(values, 10)[:9], 0.1e-3)
+    assert worst_of_groups(values, 10)[9] == pytest.approx(0.6e-3)
+    assert worst_of_groups(values[::-1], 10)[0] == pytest.approx(0.6e-3)
+    assert worst_of_groups(values[:25], 10).shape == (2,)
+
+
+@pytest.mark.parametrize("values", [[], [0.1, np.nan], [[0.1, 0.2]]])
+def test_residual_tail_refuses_garbled_input(values):
+    with pytest.raises(ModelError):
+        residual_tail(values)
+    with pytest.raises(ModelError):
+        worst_of_groups(values, 1)
 
 
 def test_yield_counts_the_window_and_saturation():
