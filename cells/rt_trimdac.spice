@@ -5,7 +5,7 @@ Xfixp foldp vbn vss vss sg13_lv_nmos w=8u l=4u m=11 $ fold unit, 11 x 2 ua
 Xfixn foldn vbn vss vss sg13_lv_nmos w=8u l=4u m=11 $ fold unit, 11 x 2 ua
 
 * dac reference
-Xref idac idac vss vss sg13_lv_nmos w=0.75u l=10u m=64 $ 64 units so i0 = idac/64, ic about 0.5
+Xref idac idac vss vss sg13_lv_nmos w=0.75u l=10u m=63 $ 63 units so i0 = idac/63, ic about 0.5; the centring unit has the 64th slot
 
 * dac segments
 Xseg0 seg0 idac vss vss sg13_lv_nmos w=0.75u l=10u m=1 $ weight 1
@@ -15,7 +15,7 @@ Xseg3 seg3 idac vss vss sg13_lv_nmos w=0.75u l=10u m=8 $ weight 8
 Xseg4 seg4 idac vss vss sg13_lv_nmos w=0.75u l=10u m=16 $ weight 16
 Xseg5 seg5 idac vss vss sg13_lv_nmos w=0.75u l=10u m=32 $ weight 32
 Xbalance foldn idac vss vss sg13_lv_nmos w=0.75u l=10u m=1 $ one unit so code 0 gives zero difference
-Xcentre centre_unit idac vss vss sg13_lv_nmos w=0.75u l=10u m=1 $ centring unit, half a step on foldn
+Xcentre centre_unit idac vss vss sg13_lv_nmos w=0.75u l=10u m=1 $ centring unit, half a step on foldn, next to the balance unit
 
 * steering switches
 Xsteerp0 foldp trim0 seg0 vss sg13_lv_nmos w=1u l=0.13u $ under 2 mv drop at 32 units
@@ -33,7 +33,9 @@ Xsteern4 foldn trim4_b seg4 vss sg13_lv_nmos w=1u l=0.13u $ same as its pair
 Xsteerp5 foldp trim5_b seg5 vss sg13_lv_nmos w=1u l=0.13u $ under 2 mv drop at 32 units
 Xsteern5 foldn trim5 seg5 vss sg13_lv_nmos w=1u l=0.13u $ same as its pair
 
-* centring switch, open while centre is low so the unit carries nothing
+* centring switch, open while centre is low. It is left open rather than steered to a dump, because a dump
+* at vdd needs a second switch, an inverter and a vdd wire among the folding buses. The open switch leaks
+* 2.7 nA from foldn at ff and 125 C (about 3 % of a step), under 0.01 nA at tt.
 Xsteerc foldn centre centre_unit vss sg13_lv_nmos w=1u l=0.13u $ same as the steering switches
 
 * bit complements

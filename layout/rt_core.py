@@ -82,7 +82,7 @@ def draw(layout):
 
     # core ports on the block pads
     for ports, names in ((amp_ports, ("inp", "inn", "pre", "vbp", "vbpc", "vbnc")),
-                         (dac_ports, ("vbn", "idac", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"))):
+                         (dac_ports, ("vbn", "idac", "centre", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"))):
         for name in names:
             x, y = ports[name][0]
             kit.rect(core, "Metal3.pin", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)

@@ -5,8 +5,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import kit  # noqa: E402
 
-# unit array, top row first: R reference diode, 0..5 segment, B balance unit, . position left empty
-# (each segment point-symmetric about the centre, seg0 opposite the balance unit)
+# unit array, top row first: R reference diode, 0..5 segment, B balance unit, C centring unit, . position
+# left empty (each segment point-symmetric about the centre, seg0 opposite the balance unit)
 UNIT_MAP = [
     "4R5R3R5R",
     "R1R2R4R5",
@@ -15,7 +15,7 @@ UNIT_MAP = [
     "5R4R5R5R",
     "R3R5R5R4",
     "3R5R5R4R",
-    "R5RBR4R2",
+    "R5RBC4R2",
     "2R4R0R5R",
     "R4R5R5R3",
     "4R5R5R3R",
@@ -76,8 +76,10 @@ SHIELD_Y = [34.6, 35.8, 37.0]
 VDD_Y, VBN_Y, PAD_VIA_Y = -2.15, -3.3, -2.8
 
 TRACK = 0.22
-DRAIN_NETS = {"R": "idac", "B": "foldn", **{str(bit): f"seg{bit}" for bit in range(6)}}
-SLOT = {**{f"seg{bit}": bit for bit in range(6)}, "foldn": 6, "idac": 8}
+DRAIN_NETS = {"R": "idac", "B": "foldn", "C": "centre_unit", **{str(bit): f"seg{bit}" for bit in range(6)}}
+SLOT = {**{f"seg{bit}": bit for bit in range(6)}, "foldn": 6, "centre_unit": 7, "idac": 8}
+CENTRE_COLUMN = 7
+SWITCH = {"w": "1u", "l": "0.13u", "ng": 1}
 LANE_SLOTS = (10, 14)
 
 
@@ -357,6 +359,39 @@ def draw_switches(cell, bus_taps):
             via(cell, middle + offset, FOLD_BUS_Y[node])
 
 
+def draw_centring_switch(cell, ports, stubs, column):
+    """The centring switch above the last column, gated straight from its pad, with no inverter.
+
+    The unit's drain crosses the array on Metal3 at its own row, since every Metal2 slot above the array
+    is taken.
+    """
+    lane, _ = lanes(CENTRE_COLUMN)
+    middle = sum(lanes(CENTRE_COLUMN)) / 2
+    x, y = middle - 0.66, SWITCH_Y
+    place(cell, SWITCH, x, y)
+
+    gate = x + 0.405
+    rect(cell, "GatPoly", gate - 0.15, y - 0.52, gate + 0.15, y - 0.18)
+    rect(cell, "Cont", gate - 0.08, y - 0.45, gate + 0.08, y - 0.29)
+    rect(cell, "Metal1", min(lane - 0.145, gate - 0.13), y - 0.5, max(lane + 0.145, gate + 0.13), y - 0.24)
+    via(cell, lane, y - 0.37)
+    track(cell, lane, PAD_VIA_Y, y - 0.37)
+    pad(cell, ports, "centre", lane - 1.0, BOTTOM, lane + 1.0, BOTTOM + 2.0, lane, PAD_VIA_Y, "Metal2")
+
+    # foldn on the left strip, the unit on the right
+    foldn_x = x + 0.15
+    via(cell, foldn_x, y + 0.8)
+    track(cell, foldn_x, y + 0.8, FOLD_BUS_Y["foldn"])
+    via(cell, foldn_x, FOLD_BUS_Y["foldn"])
+    unit_x, stub = slot_x(column, SLOT["centre_unit"]), min(stubs)
+    via(cell, unit_x, stub, "Metal2", "Metal3")
+    rect(cell, "Metal2", unit_x - 0.2, stub - 0.2, unit_x + 0.2, stub + 0.2)
+    rect(cell, "Metal3", unit_x - 0.15, stub - 0.15, middle + 0.15, stub + 0.15)
+    via(cell, middle, stub, "Metal2", "Metal3")
+    track(cell, middle, stub, y + 0.195)
+    via(cell, middle, y + 0.195)
+
+
 def draw_inverters(cell, ports):
     spans = []
     for index, (_, left, right) in enumerate(STEERING):
@@ -416,6 +451,9 @@ def draw(layout):
 
     # unit tracks up to the segment buses, the balance unit up to foldn
     for (net, column), stubs in taps.items():
+        if net == "centre_unit":
+            draw_centring_switch(cell, ports, stubs, column)
+            continue
         x = slot_x(column, SLOT[net])
         top = FOLD_BUS_Y[net] if net in FOLD_BUS_Y else BUS_Y[int(net[3:])]
         track(cell, x, min(stubs), top)
