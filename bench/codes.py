@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 from rtbench.macro import Macro, corner, report
-from rtbench.measure import CODES, count_of_code, steps, trim_range
+from rtbench.measure import CODES, centring_shift, count_of_code, steps, trim_range
 from rtbench.ngspice import SpiceError
 
 AGREEMENT = 5e-6
@@ -31,6 +31,15 @@ def main():
     report("untrimmed_mv", offsets[zero] * 1e3)
     report("servo_error_uv", (offsets[zero] - untrimmed) * 1e6)
     report("searched_codes", searched)
+
+    # centring unit at code 0, against the mean step
+    macro.set_count(zero)
+    macro.set_centre(True)
+    centred = macro.trip(guess=untrimmed)
+    macro.set_centre(False)
+    shift, share = centring_shift(centred, untrimmed, offsets)
+    report("centre_shift_mv", shift * 1e3)
+    report("centre_shift_steps", share)
 
 
 def measured_offsets(macro, folder):

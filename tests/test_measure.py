@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from rtbench.measure import (MeasureError, code_of_count, count_of_code, crossing, ramp_trips,
-                             steps, successive_approximation, trim_bits, trim_range, trip_and_lag, worst_magnitude)
+from rtbench.measure import (MeasureError, centred_search, centring_shift, code_of_count, count_of_code, crossing,
+                             ramp_trips, steps, successive_approximation, trim_bits, trim_range, trip_and_lag,
+                             worst_magnitude)
 
 STEP = 0.32
 
@@ -100,3 +101,56 @@ def test_ramp_trips_and_lag():
     assert trip_and_lag(rising, falling) == pytest.approx((trip, lag), abs=2e-7)
     with pytest.raises(MeasureError):
         ramp_trips(time, differential, np.zeros_like(time), 0.6, 0.0, 4e-3)
+
+
+class CentredPart:
+    """Linear offsets, raised by half a step while centre is high; records centre at every decision."""
+
+    def __init__(self, untrimmed):
+        self.offset = dict(zip(range(64), linear_offsets(untrimmed)))
+        self.centre = False
+        self.seen = []
+
+    def set_centre(self, on):
+        self.centre = on
+
+    def output_low(self, count):
+        self.seen.append(self.centre)
+        return self.offset[count] + (STEP / 2 if self.centre else 0.0) > 0
+
+
+@pytest.mark.parametrize("untrimmed, expected", [(1.0, 35), (1.13, 36), (-1.0, 29), (0.1, 32), (-0.1, 32)])
+def test_centred_search_decides_with_centre_high_and_ends_low(untrimmed, expected):
+    part = CentredPart(untrimmed)
+    count = centred_search(part.set_centre, part.output_low)
+    assert count == expected
+    assert part.seen and all(part.seen) and not part.centre
+    assert -STEP / 2 < part.offset[count] <= STEP / 2
+
+
+def test_centred_search_drops_centre_when_a_decision_fails():
+    part = CentredPart(1.0)
+
+    def broken(count):
+        raise MeasureError("no operating point")
+
+    with pytest.raises(MeasureError):
+        centred_search(part.set_centre, broken)
+    assert not part.centre
+
+
+def test_centring_shift_and_its_share_of_the_step():
+    offsets = linear_offsets(0.5)
+    shift, share = centring_shift(0.66, 0.5, offsets)
+    assert shift == pytest.approx(0.16) and share == pytest.approx(0.5)
+    shift, share = centring_shift(0.5, 0.66, offsets)
+    assert shift == pytest.approx(-0.16) and share == pytest.approx(-0.5)
+    assert centring_shift(0.66, 0.5, linear_offsets(0.5, 2 * STEP))[1] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("centred, running, offsets", [(np.nan, 0.5, linear_offsets(0.5)),
+                                                       (0.66, 0.5, linear_offsets(0.5)[:63]),
+                                                       (0.66, 0.5, linear_offsets(0.5)[::-1])])
+def test_centring_shift_refuses_garbled_input(centred, running, offsets):
+    with pytest.raises(MeasureError):
+        centring_shift(centred, running, offsets)

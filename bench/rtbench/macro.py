@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, crossing, successive_approximation, trim_bits
+from .measure import MeasureError, centred_search, crossing, trim_bits
 from .ngspice import Ngspice, SpiceError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -156,7 +156,10 @@ class Macro:
         return differential[::fraction]
 
     def trim(self, votes=3):
-        """The controller's search at the present temperature; returns the count N."""
+        """The controller's search at the present temperature, centre high while it decides; returns the count N.
+
+        centre is low when this returns, so trip points taken afterwards are those of the running part.
+        """
         # an operating point has no noise, so its decision at a count is the same for every vote
         decisions = {}
 
@@ -166,7 +169,7 @@ class Macro:
                 decisions[count] = self.output_low(0.0)
             return decisions[count]
 
-        count = successive_approximation(decide, votes)
+        count = centred_search(self.set_centre, decide, votes)
         self.set_count(count)
         return count
 

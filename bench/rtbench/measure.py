@@ -38,6 +38,31 @@ def successive_approximation(output_low, votes=3):
     return count
 
 
+def centred_search(set_centre, output_low, votes=3):
+    """successive_approximation with the centring unit on for every decision, and off again afterwards.
+
+    The residual that counts is read with centre low, the part's running state, so centre is dropped even
+    when a decision fails.
+    """
+    set_centre(True)
+    try:
+        return successive_approximation(output_low, votes)
+    finally:
+        set_centre(False)
+
+
+def centring_shift(centred, running, offsets):
+    """Trip with centre high less trip with centre low, and that shift over the mean step of the 64 codes."""
+    offsets = _code_vector(offsets)
+    if not (np.isfinite(centred) and np.isfinite(running)):
+        raise MeasureError("centring shift needs two finite trip points")
+    mean_step = (offsets[0] - offsets[-1]) / 63
+    if mean_step <= 0:
+        raise MeasureError("the trip does not fall across the code range")
+    shift = float(centred - running)
+    return shift, shift / mean_step
+
+
 def crossing(x, y, level, rising=True):
     """First x where y crosses level in the given direction, by linear interpolation."""
     x = np.asarray(x, dtype=float)
@@ -89,7 +114,6 @@ def ramp_trips(time, differential, output, half, start, end):
 def trip_and_lag(rising_level, falling_level):
     """Mean of the two trip levels, and half their difference (positive when out lags the ramp)."""
     return (rising_level + falling_level) / 2, (rising_level - falling_level) / 2
-
 
 
 def _code_vector(offsets):
