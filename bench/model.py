@@ -9,9 +9,10 @@ sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 import numpy as np
 
 from model.blocks import balance, band_noise, decision_noise, rising_crossing, stage2_level, unit_current
-from model.offset import Population, deviations, offsets
+from model.offset import (OPERATING_POINT, THERMOMETER, UNIT_AREA, Population, deviations, from_operating_point,
+                          offset_sigma, offsets, unit_sigma)
 from model.parameters import Parameters, write_parameters
-from model.trim import search, trim_yield
+from model.trim import centred_search, residual_tail, search, trim_yield
 from rtbench.macro import Macro, corner, report
 from rtbench.ngspice import SpiceError
 
@@ -37,6 +38,8 @@ CORE = [
     *[f"xdrive{bit} trim{bit} code{bit} vdigital 0 sg13g2_buf_1" for bit in range(6)],
     "xcore vdd 0 inp inn pre vbp vbpc vbnc vbn idac 0 trim5 trim4 trim3 trim2 trim1 trim0 rt_core",
 ]
+SCHEMATIC = ["cells/rt_core.spice", "cells/rt_preamp.spice", "cells/rt_trimdac.spice"]
+SCHEMATIC_NAMES = re.compile(r"\brt_(core|preamp|trimdac)\b")
 STAGE2 = [
     "xstage2 vdd 0 pre vbp vbn ready out rt_stage2",
     "xload load out vdigital 0 sg13g2_buf_1",
@@ -88,6 +91,27 @@ class Blocks:
         i0 = unit_current(self.spice.vector("v(count)"), self.spice.vector("i(vpre)"))
         return vos_systematic, gm1, i0
 
+    def operating_point(self, level, vos_systematic):
+        """gm and drain current of the devices that set the mismatch ratios, at the held core's balance.
+
+        The extracted core renumbers its devices, so the schematic cells are loaded under names of their own
+        (op_rt_core and its blocks) for this one operating point, with the same bias and corner.
+        """
+        cells = [SCHEMATIC_NAMES.sub(r"op_rt_\1", (ROOT / name).read_text()) for name in SCHEMATIC]
+        core = [line.replace(" rt_core", " op_rt_core") if line.startswith("xcore ") else line for line in CORE]
+        self.load("* rt_core schematic at the held balance",
+                  [*cells, f"vsweep inps 0 dc {vos_systematic:.9g}", f"vpre pre 0 dc {level:.9g}", *core, *STAGE2])
+        self.spice.command("op")
+        points = {}
+        for name, path in OPERATING_POINT.items():
+            kind = "sg13_hv_pmos" if name == "input pair" else (
+                "sg13_lv_pmos" if name == "load mirror" else "sg13_lv_nmos")
+            device = f"@n.xcore.{path}.n{kind}"
+            self.spice.command(f"let opgm = {device}[gm]")
+            self.spice.command(f"let opids = {device}[ids]")
+            points[name] = (self.spice.value("opgm"), self.spice.value("opids"))
+        return points
+
     def noise(self, vos_systematic):
         """.noise at the trip with pre as the output node, source resistors noiseless."""
         self.load("* rintrim noise at the trip", [f"vsweep inps 0 dc {vos_systematic:.9g} ac 1", *CORE, *STAGE2])
@@ -117,6 +141,8 @@ def main():
     blocks = Blocks(run, macro.spice)
     level = blocks.stage2_level()
     vos_systematic, gm1, i0 = blocks.held_core(level)
+    points = blocks.operating_point(level, vos_systematic)
+    devices, unit_gm_over_current = from_operating_point(points)
     noise_rms, band_rms = blocks.noise(vos_systematic)
     parameters = Parameters(temp=run["temp"], i0=i0, gm1=gm1, vos_systematic=vos_systematic, stage2_level=level,
                             noise_rms=noise_rms)
@@ -133,10 +159,13 @@ def main():
     for value in deviation:
         report("deviation_mv", value)
 
-    # trim population
-    population = Population(PARTS, POPULATION_SEED)
+    # trim population, with the mismatch ratios of this corner's operating point
+    unit = unit_sigma(gm_over_current=unit_gm_over_current)
+    offset = offset_sigma(devices)
+    population = Population(PARTS, POPULATION_SEED, unit, offset)
     table = population.offsets(parameters)
-    counts = search(table, noise_rms, seed=NOISE_SEED)
+    counts, left = centred_search(population.offsets(parameters, centre=True), table, noise_rms, seed=NOISE_SEED)
+    plain = search(table, noise_rms, seed=NOISE_SEED)
 
     report("i0_na", i0 * 1e9)
     report("gm1_us", gm1 * 1e6)
@@ -146,7 +175,34 @@ def main():
     report("noise_uvrms", noise_rms * 1e6)
     report("noise_band_uvrms", band_rms * 1e6)
     report("vos0_sigma_mv", float(np.std(table[:, 32])) * 1e3)
+    report("unit_sigma_pct", unit * 100)
+    for name, device in devices.items():
+        label = name.replace(" ", "_")
+        report(f"{label}_gm_ratio", device["gm_ratio"])
+        report(f"{label}_current_ratio_mv", device["current_ratio"] * 1e3)
+    report("unit_gm_over_current", unit_gm_over_current)
     report("yield_pct", trim_yield(table, counts))
+    report("yield_uncentred_pct", trim_yield(table, plain))
+
+    # centred residual tail of today's segments, then of the two carry repairs on the same draw
+    tail(table[np.arange(PARTS), plain], "uncentred_")
+    tail(left, "")
+    options = {"units2x_": Population(PARTS, POPULATION_SEED, unit_sigma(UNIT_AREA * 2, unit_gm_over_current), offset),
+               "thermometer_": Population(PARTS, POPULATION_SEED, unit, offset, dac=THERMOMETER)}
+    for prefix, option in options.items():
+        _, option_left = centred_search(option.offsets(parameters, centre=True), option.offsets(parameters),
+                                        noise_rms, seed=NOISE_SEED)
+        tail(option_left, prefix)
+
+
+def tail(left, prefix):
+    """|residual| percentiles, shares above 0.4 and 0.5 mV, and the 95th percentile of the worst of 30."""
+    figures = residual_tail(left)
+    for name in ("p50", "p99", "p99.99"):
+        report(f"{prefix}residual_{name.replace('.', '_')}_mv", figures[name] * 1e3)
+    report(f"{prefix}residual_above_0p4mv_pct", figures["above_0.0004"])
+    report(f"{prefix}residual_above_0p5mv_pct", figures["above_0.0005"])
+    report(f"{prefix}residual_worst_of_30_p95_mv", figures["worst_of_30_p95"] * 1e3)
 
 
 if __name__ == "__main__":

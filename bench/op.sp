@@ -33,7 +33,7 @@ echo "stage2_trip_v = $&trip2"
 * dac reference diode, which must sit 4 thermal voltages or more above vss to saturate
 let refvgs = v(xdut.idac) / v(thermal)
 let reference = @n.xdut.xcore.xtrimdac.xref.nsg13_lv_nmos[ids]
-let unitexcess = 100 * (@n.xdut.xcore.xtrimdac.xseg0.nsg13_lv_nmos[ids] * 64 / reference - 1)
+let unitexcess = 100 * (@n.xdut.xcore.xtrimdac.xseg0.nsg13_lv_nmos[ids] * 63 / reference - 1)
 echo "dac_reference_ut = $&refvgs"
 echo "dac_unit_excess_pct = $&unitexcess"
 

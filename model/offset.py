@@ -41,11 +41,11 @@ KIT = {
     "hv_pmos": (4.5e-3, 0.4e-2),
 }
 
-# devices outside the DAC whose mismatch reaches Vos(0), one side of each matched pair. gm over gm1 and
-# current over gm1 come from the schematic operating point at tt, 27 C and the trip (@-probes on xinp,
-# xfixp and xloadp, which the extracted core does not keep). The cascodes act only through the drain
-# conductance of the devices below them, under 0.1 mV each, and the tail and stage 2 reach the input
-# divided by the preamplifier's gain, so they are left out.
+# devices outside the DAC whose mismatch reaches Vos(0), one side of each matched pair. The model bench
+# replaces gm over gm1 and current over gm1 with those of its own schematic operating point at its corner
+# (from_operating_point); the values typed here are that reading at tt, 27 C, for the records and figures.
+# The cascodes act only through the drain conductance of the devices below them, under 0.1 mV each, and
+# the tail and stage 2 reach the input divided by the preamplifier's gain, so they are left out.
 OFFSET_DEVICES = {
     "input pair": {"kind": "hv_pmos", "area": 200.0, "gm_ratio": 1.0, "current_ratio": 0.0513},
     "folding source": {"kind": "lv_nmos", "area": 352.0, "gm_ratio": 2.264, "current_ratio": 0.1228},
@@ -56,6 +56,35 @@ OFFSET_DEVICES = {
 # diode and the idac mirror scale every unit alike, so their mismatch would only move i0 and is not drawn.
 UNIT_AREA = 7.5
 UNIT_GM_OVER_CURRENT = 23.4
+
+
+# devices read at the operating point: the name in OFFSET_DEVICES, and the instance path under rt_core
+OPERATING_POINT = {"input pair": "xpreamp.xinp", "folding source": "xtrimdac.xfixp", "load mirror": "xpreamp.xloadp",
+                   "unit": "xtrimdac.xseg5"}
+
+
+def from_operating_point(points):
+    """OFFSET_DEVICES with the ratios of one operating point, and the unit's gm over current.
+
+    points holds (gm, drain current) for every device of OPERATING_POINT. Currents are taken as magnitudes,
+    since the kit reports a pMOS drain current with its sign.
+    """
+    if set(points) != set(OPERATING_POINT):
+        raise ModelError(f"the operating point needs {sorted(OPERATING_POINT)}, not {sorted(points)}")
+    read = {}
+    for name, values in points.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != (2,) or not np.all(np.isfinite(values)):
+            raise ModelError(f"{name}: need a finite gm and drain current")
+        gm, current = values[0], abs(values[1])
+        if gm <= 0 or current <= 0:
+            raise ModelError(f"{name}: gm and drain current must not be zero or negative")
+        read[name] = gm, current
+    gm1 = read["input pair"][0]
+    devices = {name: {**device, "gm_ratio": float(read[name][0] / gm1), "current_ratio": float(read[name][1] / gm1)}
+               for name, device in OFFSET_DEVICES.items()}
+    gm, current = read["unit"]
+    return devices, float(gm / current)
 
 
 def device_sigma(kind, area, gm_ratio, current_ratio):

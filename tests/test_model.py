@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from model.blocks import balance, band_noise, decision_noise, rising_crossing, stage2_level, unit_current
-from model.offset import (BINARY, BITS, COUNTS, THERMOMETER, ZERO, Dac, Population, dac_difference, deviations,
-                          offset_sigma, offsets, unit_sigma, worst)
+from model.offset import (BINARY, BITS, COUNTS, OFFSET_DEVICES, THERMOMETER, ZERO, Dac, Population, dac_difference,
+                          deviations, from_operating_point, offset_sigma, offsets, unit_sigma, worst)
 from model.parameters import ModelError, Parameters, read_parameters, write_parameters
 from model.records import drift, linearity
 from model.trim import centred_search, residual_tail, residuals, search, trim_yield, worst_of_groups
@@ -153,6 +153,37 @@ def test_thermometer_dac_is_linear_and_carries_16_against_15(parameters):
         Dac("short", np.array([1, 2, 4, 8, 16, 31]), BITS)
     assert Population(10, 1, dac=THERMOMETER).segment_errors.shape == (10, 7)
     assert BINARY.weights.sum() == 63
+
+
+POINTS = {"input pair": (180e-6, -9.0e-6), "folding source": (400e-6, 22.5e-6), "load mirror": (216e-6, -13.5e-6),
+          "unit": (0.5e-6, 25e-9)}
+
+
+def test_operating_point_sets_the_ratios():
+    devices, unit = from_operating_point(POINTS)
+    assert devices["input pair"]["gm_ratio"] == pytest.approx(1.0)
+    assert devices["input pair"]["current_ratio"] == pytest.approx(0.05)
+    assert devices["folding source"]["gm_ratio"] == pytest.approx(400 / 180)
+    assert devices["folding source"]["current_ratio"] == pytest.approx(0.125)
+    assert devices["load mirror"]["gm_ratio"] == pytest.approx(1.2)
+    assert devices["load mirror"]["current_ratio"] == pytest.approx(0.075)
+    assert unit == pytest.approx(20.0)
+    assert devices["folding source"]["area"] == OFFSET_DEVICES["folding source"]["area"]
+    # a doubled load mirror gm raises its share of the offset
+    doubled = from_operating_point({**POINTS, "load mirror": (432e-6, -13.5e-6)})[0]
+    assert offset_sigma(doubled) > offset_sigma(devices)
+
+
+@pytest.mark.parametrize("change", [{"unit": (np.nan, 25e-9)}, {"load mirror": (216e-6, np.inf)},
+                                    {"input pair": (0.0, 9e-6)}, {"folding source": (-400e-6, 22.5e-6)},
+                                    {"unit": (0.5e-6,)}, {"extra": (1e-6, 1e-6)}])
+def test_garbled_operating_point_fails(change):
+    with pytest.raises(ModelError):
+        from_operating_point({**POINTS, **change})
+    missing = dict(POINTS)
+    del missing["unit"]
+    with pytest.raises(ModelError):
+        from_operating_point(missing)
 
 
 def test_drift_scales_the_trim_and_keeps_the_mismatch(parameters):
