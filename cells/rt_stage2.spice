@@ -1,11 +1,16 @@
 .subckt rt_stage2 vdd vss pre vbp vbn ready out
 
 * gain stage
-Xinput s2o pre vdd vdd sg13_lv_pmos w=2u l=0.4u $ w/l of 5 lifts the trip to about 0.6 v at ss, 125 c, on 0.8 um2 of gate
+Xinput s2o pre input_source vdd sg13_lv_pmos w=2u l=0.4u $ w/l of 5 lifts the trip to about 0.6 v at ss, 125 c, on 0.8 um2 of gate
 Xload s2o vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, 2 ua pull-down
+* the input and its replica are cut from vdd while ready is low, because with the bias off the trip node and
+* the clamp gates float up and feed pre into the off folding sources, whose long nmos conduct about 0.5 ua at
+* zero gate drive at ff and 125 c
+Xinput_switch input_source ready_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ under 1 mv at 2 ua, so the stage-2 trip moves little
 
 * trip replica
-Xtrip trip trip vdd vdd sg13_lv_pmos w=2u l=0.4u $ copy of xinput
+Xtrip trip trip trip_source vdd sg13_lv_pmos w=2u l=0.4u $ copy of xinput
+Xtrip_switch trip_source ready_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ same as xinput_switch
 Xtripsink trip vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, same current as xload
 
 * clamp gate replicas
@@ -23,6 +28,8 @@ Xlowsense lowdrive lowgate pre vss sg13_lv_nmos w=0.5u l=0.5u $ small, since its
 Xlowbias lowdrive vbp vdd vdd sg13_lv_pmos w=0.8u l=1u $ one pu, 0.2 ua sets the clamp threshold
 Xlowshunt pre lowdrive vdd vdd sg13_lv_pmos w=3u l=0.13u $ sources the full tail current at ss, -40 c
 Xlowdamp pre lowdrive cap_cmim w=2.6u l=2.6u $ 10 ff across the shunt damps the clamp loop, which rings with its gate-drain overlap alone
+* ready low holds the shunt off, since lowdrive floats with the bias off. The switch rests with almost no vds.
+Xlowdrive_off lowdrive ready vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, about 0.3 ff on lowdrive
 
 * high clamp
 Xhighsense highdrive highgate pre vdd sg13_lv_pmos w=0.5u l=0.5u $ small, since its source sits on pre
@@ -30,9 +37,15 @@ Xhighbias highdrive vbn vss vss sg13_lv_nmos w=0.8u l=4u $ a tenth of nu, 0.2 ua
 Xhighshunt pre highdrive vss vss sg13_lv_nmos w=2u l=0.13u $ sinks the full tail current at ss, -40 c, and is short to keep its leakage low at ff, 125 c
 Xhighdamp pre highdrive cap_cmim w=2.6u l=2.6u $ same as xlowdamp
 
-* output inverter
+* output gate
+Xready_inverter_p ready_b ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static level, near minimum
+Xready_inverter_n ready_b ready vss vss sg13_lv_nmos w=0.15u l=0.13u $ static level, near minimum
+* out is the nand of s2o and ready, so out goes high while the bias is off or not yet good. The s2o devices
+* keep the inverter's sizes, so pre and s2o see the same load as before.
 Xinverter_p out s2o vdd vdd sg13_lv_pmos w=1u l=0.13u $ small to keep s2o light, since the 2 ua slew on s2o sets the out edges
-Xinverter_n out s2o vss vss sg13_lv_nmos w=0.5u l=0.13u $ half the pmos width for a mid-rail switching point
+Xinverter_n out s2o out_stack vss sg13_lv_nmos w=0.5u l=0.13u $ half the pmos width for a mid-rail switching point
+Xready_p out ready vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ forces out high while ready is low
+Xready_n out_stack ready vss vss sg13_lv_nmos w=2u l=0.13u $ wide, so the stack drop adds little to the falling edge
 
 * wiring
 Xwire_pre pre vss cparasitic c=20f
