@@ -6,7 +6,7 @@ vsweep inps 0 dc -10m
 
 * pin current at which ready rises, with the 100 MOhm share taken off
 .control
-dc vbenchon 0 0.5 1m
+dc vbenchon 0 6 2m
 let reference = v(benchref)[0]
 meas dc onset find v(benchon) when v(ready)=v(half) rise=1
 meas dc pin find v(ibias) when v(ready)=v(half) rise=1

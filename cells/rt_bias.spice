@@ -38,7 +38,7 @@ Xvbpc_lower vbpc_lower vbpc vdd vdd sg13_lv_pmos w=0.15u l=0.25u $ same as upper
 * enough to read as bias good with no bench current.
 Xsense_copy sense_copy vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, copies the reference current
 Xsense_cascode sense ibias sense_copy vss sg13_lv_nmos w=2u l=0.5u $ ncu, as in the vbp branch
-Xsense_fixed sense vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak fixed source, sets the threshold
+Xsense_fixed sense vss vdd vdd sg13_lv_pmos w=0.15u l=15u $ weak fixed source, sets the threshold near 0.35 ua
 Xgood_p good sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ static level, near minimum
 Xgood_n good sense vss vss sg13_lv_nmos w=0.3u l=0.13u $ static level, near minimum
 Xready_pa ready_b good vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ nand of good and en
@@ -49,13 +49,13 @@ Xready_out_p ready ready_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives one buffer
 Xready_out_n ready ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives one buffer and stage 2
 
 * off state
-* ibias is pulled to vss, which cuts both cascode diodes, so every mirror from the pin stops. The switches
-* are 1 um long to keep their leakage out of the bias at ff and 125 c.
+* ibias is pulled to vss, which cuts both cascode diodes, so every mirror from the pin stops. The nmos switches
+* are short because long lv nmos conduct far more at zero gate drive at ff and 125 c (0.6 ua for a nu).
 Xen_p en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ static level, near minimum
 Xen_n en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u $ static level, near minimum
-Xoff_ibias ibias en_b vss vss sg13_lv_nmos w=1u l=1u $ holds the pin near 0 v
-Xoff_vbn vbn en_b vss vss sg13_lv_nmos w=1u l=1u $ discharges the vbn gates
-Xoff_vbnc vbnc en_b vss vss sg13_lv_nmos w=1u l=1u $ cascodes off
+Xoff_ibias ibias en_b vss vss sg13_lv_nmos w=1u l=0.13u $ holds the pin within 20 mv of vss
+Xoff_vbn vbn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ discharges the vbn gates
+Xoff_vbnc vbnc en_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ cascodes off
 Xoff_vbp vbp en vdd vdd sg13_lv_pmos w=1u l=1u $ tail and pmos sources off
 Xoff_vbpc vbpc en vdd vdd sg13_lv_pmos w=1u l=1u $ load cascodes off
 
