@@ -13,6 +13,8 @@ COMPILE_SECONDS = 120
 RUN_SECONDS = 900
 
 SEARCH_CASES = ("sweep", "beyond", "noise_trip", "noise_wide", "held_start", "reset_search", "busy_start")
+CHECK_CASES = ("fuse_parity", "check_pass", "check_window", "check_range", "check_busy", "check_reset", "ready_low",
+               "ready_loss")
 RESET_CASES = ("x_start", "reset_values", "restart")
 
 FAIL = re.compile(r"fail (\w+) (\S.*)")
@@ -109,16 +111,20 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         try:
             search = parse(simulate("tb_search", folder), SEARCH_CASES)
+            check = parse(simulate("tb_check", folder), CHECK_CASES)
             reset = parse(simulate("tb_reset", folder), RESET_CASES, reset=True)
         except (LogicError, subprocess.TimeoutExpired, OSError) as problem:
             raise SystemExit(f"logic bench: {problem}")
         if "search_cycles" not in search["measures"]:
             raise SystemExit("logic bench: the search testbench measured no search length")
+        if "check_cycles" not in check["measures"]:
+            raise SystemExit("logic bench: the check testbench measured no check length")
 
-    print(f"failures = {search['failures'] + reset['failures']}")
+    print(f"failures = {search['failures'] + check['failures'] + reset['failures']}")
     print(f"unknown_outputs = {reset['unknown']}")
-    print(f"checks = {search['checks'] + reset['checks']}")
+    print(f"checks = {search['checks'] + check['checks'] + reset['checks']}")
     print(f"search_cycles = {search['measures']['search_cycles']}")
+    print(f"check_cycles = {check['measures']['check_cycles']}")
 
 
 if __name__ == "__main__":

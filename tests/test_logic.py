@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import pytest
 
 import logic
-from logic import RESET_CASES, SEARCH_CASES, LogicError, parse
+from logic import CHECK_CASES, RESET_CASES, SEARCH_CASES, LogicError, parse
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -85,3 +85,48 @@ def test_time_out_is_not_a_pass(monkeypatch, tmp_path):
     monkeypatch.setattr(logic, "RUN_SECONDS", 2)
     with pytest.raises(subprocess.TimeoutExpired):
         logic.simulate("tb_search", tmp_path)
+
+
+def test_clean_check_counts():
+    result = parse(text("logic_check_clean.txt"), CHECK_CASES)
+    assert result["failures"] == 0
+    assert result["checks"] == 2728
+    assert result["measures"] == {"check_cycles": 24}
+
+
+def test_check_failures_are_counted():
+    result = parse(text("logic_check_failures.txt"), CHECK_CASES)
+    assert result["failures"] == 2
+
+
+def test_check_output_needs_every_case():
+    with pytest.raises(LogicError):
+        parse(text("logic_check_missing_case.txt"), CHECK_CASES)
+
+
+def test_case_lists_are_not_interchangeable():
+    with pytest.raises(LogicError):
+        parse(text("logic_check_clean.txt"), SEARCH_CASES)
+    with pytest.raises(LogicError):
+        parse(text("logic_search_clean.txt"), CHECK_CASES)
+
+
+def test_missing_check_length_fails(monkeypatch, capsys):
+    outputs = {"tb_search": text("logic_search_clean.txt"),
+               "tb_check": text("logic_check_clean.txt").replace("measure check_cycles 24\n", ""),
+               "tb_reset": text("logic_reset_clean.txt")}
+    monkeypatch.setattr(logic, "simulate", lambda top, folder: outputs[top])
+    with pytest.raises(SystemExit) as stop:
+        logic.main()
+    assert "check length" in str(stop.value)
+
+
+def test_bench_sums_all_three_testbenches(monkeypatch, capsys):
+    outputs = {"tb_search": text("logic_search_failures.txt"),
+               "tb_check": text("logic_check_failures.txt"),
+               "tb_reset": text("logic_reset_clean.txt")}
+    monkeypatch.setattr(logic, "simulate", lambda top, folder: outputs[top])
+    logic.main()
+    printed = capsys.readouterr().out
+    assert "failures = 6\n" in printed
+    assert "check_cycles = 24\n" in printed

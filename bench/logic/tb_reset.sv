@@ -2,11 +2,12 @@
 
 module tb_reset;
 
-    // part index bits: start level, cmp level, clock running from power-up
-    localparam int PARTS = 8;
-    localparam int WIDTH = 9;
+    // part index bits: run input level, cmp level, clock running from power-up, check in place of start
+    localparam int PARTS = 16;
+    localparam int WIDTH = 12;
     localparam int SEARCH_CYCLES = 68;
     localparam int RELEASE_CYCLES = 2;
+    localparam int WAKE_CYCLES = 10;
 
     logic                     clk = 1'b0;
     logic                     clock_on = 1'b0;
@@ -16,22 +17,51 @@ module tb_reset;
 
     always #500 clk = ~clk;
 
+    // Fuses put the count 10 + 2i on part i. The check parts, from part 8, have both sides of their window
+    // inside 0..63, so a check at a fixed cmp level fails. Every third part has a parity error.
+    function automatic logic [5:0] part_fuse(input int index);
+        logic [5:0] count;
+        count = 6'(10 + 2 * index);
+        return {~count[5], count[4:0]};
+    endfunction
+
+    function automatic logic part_parity_error(input int index);
+        return index % 3 == 0;
+    endfunction
+
     for (genvar i = 0; i < PARTS; i++) begin : part
-        wire part_clk = (i & 4) ? clk : clk & clock_on;
-        wire part_start = (i & 1) ? 1'b1 : pulse;
-        wire part_cmp = (i & 2) ? 1'b1 : 1'b0;
+        wire       part_clk = (i & 4) ? clk : clk & clock_on;
+        wire       part_run = (i & 1) ? 1'b1 : pulse;
+        wire       part_cmp = (i & 2) ? 1'b1 : 1'b0;
+        wire       part_start = (i & 8) ? 1'b0 : part_run;
+        wire       part_check = (i & 8) ? part_run : 1'b0;
+        localparam logic [5:0] FUSE_COUNT = 6'(10 + 2 * i);
+        localparam bit PARITY_ERROR = i % 3 == 0;
+        wire [5:0] part_fuse_bits = {~FUSE_COUNT[5], FUSE_COUNT[4:0]};
 
         rt_trimctl dut (
-            .clk      (part_clk),
-            .rst_n    (rst_n),
-            .start    (part_start),
-            .cmp      (part_cmp),
-            .code     (outputs[WIDTH*i +: 6]),
-            .busy     (outputs[WIDTH*i + 6]),
-            .done     (outputs[WIDTH*i + 7]),
-            .saturated(outputs[WIDTH*i + 8])
+            .clk        (part_clk),
+            .rst_n      (rst_n),
+            .start      (part_start),
+            .check      (part_check),
+            .ready      (1'b1),
+            .fuse       (part_fuse_bits),
+            .fuse_parity(^part_fuse_bits ^ PARITY_ERROR),
+            .cmp        (part_cmp),
+            .code       (outputs[WIDTH*i +: 6]),
+            .centre     (outputs[WIDTH*i + 6]),
+            .busy       (outputs[WIDTH*i + 7]),
+            .done       (outputs[WIDTH*i + 8]),
+            .saturated  (outputs[WIDTH*i + 9]),
+            .check_fail (outputs[WIDTH*i + 10]),
+            .fuse_error (outputs[WIDTH*i + 11])
         );
     end
+
+    // outputs of an idle part after reset
+    function automatic logic [WIDTH-1:0] reset_outputs(input int index);
+        return {part_parity_error(index), 5'b00000, part_fuse(index)};
+    endfunction
 
     function automatic logic [WIDTH-1:0] part_outputs(input int index);
         return outputs[WIDTH*index +: WIDTH];
@@ -82,8 +112,9 @@ module tb_reset;
             unknown += unknown_bits(value);
             $display("point %s/part%0d unknown=%0d", name, i, unknown_bits(value));
             if (in_reset)
-                check(value === {1'b0, 1'b0, 1'b0, 6'd0},
-                      $sformatf("%s part%0d saturated, done, busy, code = %b", name, i, value));
+                check(value === reset_outputs(i),
+                      $sformatf("%s part%0d fuse_error, check_fail, saturated, done, busy, centre, code = %b",
+                                name, i, value));
         end
     endtask
 
@@ -103,21 +134,26 @@ module tb_reset;
         end
     endtask
 
-    // start pulses from the fourth edge after release, once reset has let go
+    // Runs pulse once the wake time after release is over, so that the parts with the level held high
+    // leave the wait one edge ahead of the pulsed parts.
     task automatic pulse_start;
-        repeat (1) @(negedge clk);
+        repeat (1 + WAKE_CYCLES) @(negedge clk);
         pulse = 1'b1;
         repeat (3) @(negedge clk);
         pulse = 1'b0;
     endtask
 
     initial begin
-        // every register starts unknown with the inputs defined
+        logic [WIDTH-1:0] first;
+
+        // every register starts unknown with the inputs defined, while the parity needs none
         #10;
         begin_case("x_start");
-        for (int i = 0; i < PARTS; i++)
-            check(unknown_bits(part_outputs(i)) == WIDTH,
-                  $sformatf("part%0d starts with outputs %b, not all unknown", i, part_outputs(i)));
+        for (int i = 0; i < PARTS; i++) begin
+            first = part_outputs(i);
+            check(unknown_bits({1'b0, first[WIDTH-2:0]}) == WIDTH - 1 && first[WIDTH-1] === part_parity_error(i),
+                  $sformatf("part%0d starts with outputs %b, not all unknown but fuse_error", i, first));
+        end
         end_case;
 
         // power-up reset, before any edge on parts 0..3 and after three edges on parts 4..7
@@ -137,9 +173,12 @@ module tb_reset;
             #1 checkpoint($sformatf("powerup_released%0d", k), 1'b0);
         end
 
-        // Mid-search, in the last bit's samples and after done. The parts with start high run one edge
-        // ahead of the pulsed parts, so the second assertion meets the second sample on one group and the
-        // third on the other.
+        // Mid-check, mid-search, in the last bit's samples and after done. The parts with the level high
+        // run one edge ahead of the pulsed parts, so the third assertion meets the second sample on one
+        // group and the third on the other.
+        pulse_start;
+        repeat (12) @(posedge clk);
+        reset_cycle("mid_check");
         pulse_start;
         repeat (25) @(posedge clk);
         reset_cycle("mid_search");
@@ -151,15 +190,20 @@ module tb_reset;
         reset_cycle("done");
         end_case;
 
-        // parts with start held high search again after release and end saturated
+        // Parts with start held high search again after release and end saturated, and parts with check
+        // held high check again and fail with the fuses back on the pins.
         begin_case("restart");
-        repeat (SEARCH_CYCLES + RELEASE_CYCLES + 10) @(posedge clk);
+        repeat (SEARCH_CYCLES + RELEASE_CYCLES + WAKE_CYCLES + 10) @(posedge clk);
         for (int i = 0; i < PARTS; i += 2) begin
-            check(part_outputs(i) === 9'd0,
-                  $sformatf("part%0d with start low left reset with outputs %b", i, part_outputs(i)));
-            check(part_outputs(i + 1) === ((i & 2) ? {3'b110, 6'b100000} : {3'b110, 6'b011111}),
-                  $sformatf("part%0d with start high shows saturated, done, busy, code = %b", i + 1,
-                            part_outputs(i + 1)));
+            check(part_outputs(i) === reset_outputs(i),
+                  $sformatf("part%0d with the level low left reset with outputs %b", i, part_outputs(i)));
+            if (i & 8)
+                check(part_outputs(i + 1) === (reset_outputs(i + 1) | 12'b0101_0000_0000),
+                      $sformatf("part%0d with check high shows outputs %b", i + 1, part_outputs(i + 1)));
+            else
+                check(part_outputs(i + 1) === (reset_outputs(i + 1) & 12'b1000_0000_0000
+                                              | ((i & 2) ? 12'b0011_0010_0000 : 12'b0011_0001_1111)),
+                      $sformatf("part%0d with start high shows outputs %b", i + 1, part_outputs(i + 1)));
         end
         end_case;
         checkpoint("end", 1'b0);

@@ -5,6 +5,7 @@ module tb_search;
     localparam real STEP_MV = 0.32;
     localparam int SEARCH_CYCLES = 68;
     localparam int RELEASE_CYCLES = 2;
+    localparam int WAKE_CYCLES = 10;
     localparam int TIMEOUT_CYCLES = 200;
     localparam int HOLD_CYCLES = 3 * SEARCH_CYCLES;
     localparam int BEYOND_PARTS = 3;
@@ -22,6 +23,13 @@ module tb_search;
     logic       busy;
     logic       done;
     logic       saturated;
+    logic       check = 1'b0;
+    logic       ready = 1'b1;
+    logic [5:0] fuse = 6'd0;
+    logic       fuse_parity = 1'b0;
+    logic       centre;
+    logic       check_fail;
+    logic       fuse_error;
 
     rt_trimctl dut (.*);
 
@@ -117,16 +125,18 @@ module tb_search;
     endtask
 
     // One search from start rising at a falling edge. Edge 0 is the first rising edge after it, and busy
-    // must rise at edge 2 and done at edge 68, or later by the reset synchroniser when the same falling
-    // edge releases reset.
+    // must rise at edge 2 and done at edge 68. When the same falling edge releases reset, busy is later by
+    // the reset synchroniser and done also by the wake time, which restarts with reset.
     int search_delay;
     int search_busy_edge;
     int search_done_edge;
+    int search_wake;
     bit search_steady;
 
     task automatic run_search(input bit keep_start, input bit release_reset);
         bit seen_busy;
         search_delay = release_reset ? RELEASE_CYCLES : 0;
+        search_wake = release_reset ? WAKE_CYCLES : 0;
         search_busy_edge = -1;
         search_done_edge = -1;
         search_steady = 1'b1;
@@ -137,6 +147,7 @@ module tb_search;
         for (int edge_index = 0; edge_index < TIMEOUT_CYCLES && search_done_edge < 0; edge_index++) begin
             @(posedge clk);
             #1;
+            if (centre !== busy || check_fail !== 1'b0) search_steady = 1'b0;
             if (!seen_busy) begin
                 if (busy === 1'b1) begin
                     seen_busy = 1'b1;
@@ -168,13 +179,13 @@ module tb_search;
         count = count_of(code);
         part = label;
         if (!(search_done_edge >= 0 && search_busy_edge == 2 + search_delay
-              && search_done_edge == SEARCH_CYCLES + search_delay && search_steady && count >= low
+              && search_done_edge == SEARCH_CYCLES + search_delay + search_wake && search_steady && count >= low
               && count <= high && saturated === (count == 0 || count == 63)) && label == "")
             part = $sformatf("vos0=%.4fmV sigma=%.3fmV", vos0_mv, sigma_mv);
         if (!passed(search_done_edge >= 0))
             fail($sformatf("%s no done within %0d cycles", part, TIMEOUT_CYCLES));
-        if (!passed(search_busy_edge == 2 + search_delay && search_done_edge == SEARCH_CYCLES + search_delay
-                    && search_steady))
+        if (!passed(search_busy_edge == 2 + search_delay
+                    && search_done_edge == SEARCH_CYCLES + search_delay + search_wake && search_steady))
             fail($sformatf("%s busy at edge %0d, done at edge %0d, steady %0d", part, search_busy_edge,
                            search_done_edge, search_steady));
         if (!passed(^code !== 1'bx && count >= low && count <= high))
@@ -199,7 +210,7 @@ module tb_search;
 
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
-        repeat (4) @(negedge clk);
+        repeat (RELEASE_CYCLES + WAKE_CYCLES + 4) @(negedge clk);
 
         // noiseless parts across the range, both signs, a third of a step apart
         begin_case("sweep");
@@ -274,9 +285,9 @@ module tb_search;
             repeat (reset_edge(k)) @(posedge clk);
             #250 rst_n = 1'b0;
             #1;
-            if (!passed(busy === 1'b0 && done === 1'b0 && code === 6'd0 && saturated === 1'b0))
-                fail($sformatf("reset at edge %0d leaves busy %b done %b code %0d saturated %b", reset_edge(k),
-                               busy, done, code, saturated));
+            if (!passed(busy === 1'b0 && done === 1'b0 && code === fuse && saturated === 1'b0 && centre === 1'b0))
+                fail($sformatf("reset at edge %0d leaves busy %b done %b code %0d saturated %b centre %b",
+                               reset_edge(k), busy, done, code, saturated, centre));
             repeat (3) @(negedge clk);
             run_search(1'b0, 1'b1);
             judge_search($sformatf("restart after reset at edge %0d", reset_edge(k)));
