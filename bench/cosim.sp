@@ -17,7 +17,6 @@ vinn inns 0 dc 0
 rinn inns inn 2k
 
 xtie_en en vdigital 0 sg13g2_tiehi
-xtie_centre centre vdigital 0 sg13g2_tielo
 xdut vdd 0 inp inn ibias en centre trim5 trim4 trim3 trim2 trim1 trim0 out ready rintrim
 xready_load ready_load ready vdigital 0 sg13g2_buf_1
 
@@ -26,7 +25,8 @@ xload load out vdigital 0 sg13g2_buf_1
 cwire out 0 10f
 
 * tester drivers with 2 ns edges through 1 kOhm into the controller's pins
-* the clock stops after 90 cycles, 17 after done is due at 72.5 us, as a fixed-length tester pattern would
+* the clock stops after 90 cycles, 8 after done is due at 82.5 us (the search waits 10 cycles after reset
+* for the wake time), as a fixed-length tester pattern would
 * start stays high, as a tester holds it until it reads done
 vclock clocksource 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u 90)
 rclock clocksource clk 1k
@@ -40,9 +40,12 @@ cstart start 0 5f
 
 * the controller, with cmp taken from the next stage's output
 * d_cosim warns once at the first step, because code5 is high until reset reaches the controller
-aclock [clk rst_n start load] [dclk drst_n dstart dcmp] todigital
-acontroller [dclk drst_n dstart dcmp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone dsaturated] trimctl
-acode [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone dsaturated] [code5 code4 code3 code2 code1 code0 done saturated] toanalog
+* the fuses read 0 with even parity and check stays low; ready comes from the macro's own load
+afuses [0 0 0 0 0 0 0 0] [dcheck dfuse5 dfuse4 dfuse3 dfuse2 dfuse1 dfuse0 dparity] todigital
+aclock [clk rst_n start ready_load load] [dclk drst_n dstart dready dcmp] todigital
+acontroller [dclk drst_n dstart dcheck dready dfuse5 dfuse4 dfuse3 dfuse2 dfuse1 dfuse0 dparity dcmp]
++ [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dcentre dbusy ddone dsaturated dcheck_fail dfuse_error] trimctl
+acode [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dcentre ddone dsaturated] [code5 code4 code3 code2 code1 code0 centre_code done saturated] toanalog
 .model todigital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 .model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 .model trimctl d_cosim simulation="$ROOT/build/cosim/rt_trimctl_cosim.so" delay=200p
@@ -54,6 +57,7 @@ xdrive3 trim3 code3 vdigital 0 sg13g2_buf_1
 xdrive2 trim2 code2 vdigital 0 sg13g2_buf_1
 xdrive1 trim1 code1 vdigital 0 sg13g2_buf_1
 xdrive0 trim0 code0 vdigital 0 sg13g2_buf_1
+xdrive_centre centre centre_code vdigital 0 sg13g2_buf_1
 
 * half-supply reference for measures
 rhalfhigh vdigital half 1meg
