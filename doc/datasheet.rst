@@ -68,9 +68,19 @@ Pins
      - input
      - static CMOS levels, the code c in two's complement (trim5 is the sign). Raising c by one lowers the
        offset by one step. Code 0 is untrimmed.
+   * - en
+     - input
+     - static CMOS level. High runs the comparator, low turns it off with out high and ready low.
+   * - centre
+     - input
+     - CMOS level from rt_trimctl, high only during a search or a check. Held low in operation.
    * - out
      - output
-     - CMOS, high when inp - inn is above the offset. It drives one sg13g2_buf_1 and 10 fF of wire.
+     - CMOS, high when inp - inn is above the offset, and high while ready is low. It drives one sg13g2_buf_1
+       and 10 fF of wire.
+   * - ready
+     - output
+     - CMOS, high while en is high and the bench current is present. It drives one sg13g2_buf_1.
 
 Operating conditions
 --------------------
@@ -160,6 +170,123 @@ Curves
 
    Residual offset after trim of the model's population at tt, with and without decision noise.
 
+Modes
+-----
+
+Centred trim
+~~~~~~~~~~~~
+
+rt_trimdac holds one more unit, the centring unit, in the unit array beside the balance unit. While centre is
+high its switch sinks one unit from foldn, which raises the offset by i0 / gm1, half a step. rt_trimctl holds
+centre high during the search and low after it, so the search ends at the last code whose offset is above minus
+half a step, and the residual in operation is centred on zero. With centre low the unit's switch is open. Its
+leakage at ff and 125 C makes the shift 0.473 of a step there, against 0.499 at tt. The reference diode has 63
+units, so i0 is idac / 63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Centring shift at code 0, tt, ss_cold, ss_hot, ff_hot
+     - 0.161, 0.119, 0.228 and 0.228 mV (0.499, 0.500, 0.499 and 0.473 step)
+   * - Worst residual of 30 samples, tt and ss_cold
+     - 0.161 mV and 0.166 mV
+   * - Model, share of 100,000 parts above 0.4 mV
+     - 0.006 % (0.381 % without centring)
+   * - Model, 99.99th percentile of the residual
+     - 0.362 mV (0.549 mV without centring)
+
+These come from ``signoff sim`` runs of the codes bench (nominal devices) and the trim bench (30 samples) on the
+extracted core with rt_bias and rt_stage2 schematic, and from the model bench at tt, made while the modes were
+built. The results table holds the clean-clone figures. Thermometer-coded upper segments would bring the share
+above 0.4 mV to 0 and the 99.99th percentile to 0.304 mV, and units of twice the area to 0.001 % and 0.311 mV.
+The binary segments stay, because they already leave fewer than 1 part in 10,000 above 0.4 mV.
+
+Enable and the safe state
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+en low pulls the ibias pin to vss, which stops every mirror from the pin, and holds vbn and vbnc at vss and vbp
+and vbpc at vdd. ready falls, and the output gate of rt_stage2 drives out high. In a DCM buck, out high opens
+the low side, so no reverse current builds while the comparator is off. A bias-good detector in rt_bias compares
+a cascoded copy of the bench current with a fixed PMOS source, with no loop and no self-bias, and holds ready
+low while the bench current is below its threshold. The safe state therefore also holds when the bench current
+is missing. Nothing of the detector or the output gate touches pre or the folding nodes, and the offset moved
+by 3.0 uV at every code (codes bench at tt, nominal devices, schematic).
+
+With en low the bench current still flows into the ibias pin and on to vss, so the integrator should gate the
+bench source with en.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Detector threshold (uA into ibias)
+     - 0.362
+     - 0.272
+     - 0.157
+     - 0.340
+   * - vdd current with en low (uA)
+     - 0.0056
+     - 0.00018
+     - 0.041
+     - 0.546
+   * - ibias pin current with en low (uA)
+     - 2.00
+     - 1.40
+     - 2.39
+     - 2.92
+   * - en falling to out high (ns)
+     - 0.40
+     - 0.72
+     - 0.71
+     - 0.29
+   * - Bench current removed to out high (us)
+     - 0.34
+     - 0.37
+     - 0.47
+     - 0.27
+   * - en rising to the first correct decision (us)
+     - 0.22
+     - 0.56
+     - 0.12
+     - 0.08
+   * - Bench current returned to the first correct decision (us)
+     - 0.18
+     - 0.20
+     - 0.12
+     - 0.08
+
+These figures come from ``signoff sim --schematic`` runs of the enable, bias_loss and bias_good benches at each
+corner. The threshold stays below 0.64 uA at the crossings run (ff, -40 C, 1.32 V), a factor of 2.2 below the
+lowest bench current in range (1.4 uA at -40 C). With the input held at -0.3 V or at vdd and then stepped to
+10 mV past the trip, out is correct after 5.6 to 12.7 ns. When vdd is ramped from 0 in 10 us, out is correct
+4.3 us or more before vdd reaches 1.05 V.
+
+Power-up self-test
+~~~~~~~~~~~~~~~~~~
+
+The fuses feed rt_trimctl's fuse[5:0] and fuse_parity. After reset the code on the trim pins equals the fuses
+through logic alone, and fuse_error shows a parity failure, both with no clock, so every single fuse-bit error is
+found at any temperature. A rising edge of check rechecks the code on the comparator, with both inputs at 0 V,
+by two majority-of-three decisions with centre high at the window's edges F - W and F + W + 1, where W = 3 +
+floor(3 |c| / 8) counts. The window follows the drift, which grows with the code. Every run waits for ready to
+be high for 10 cycles, 5 us at 2 MHz, the controller's fastest clock.
+
+In the model's population of 100,000 parts trimmed at 27 C, no good part fails the check at -40, 27 or 125 C,
+with a least margin of 1.46 steps. The check finds a missing bias, an output stuck either way and an open
+32-unit segment every time, an offset moved by 6 steps in 83 to 92 % of parts and an open 16-unit segment in 18
+to 26 %. It hardly finds an open segment of 4 units or fewer or a doubled DAC reference, which move the trip by
+less than the window. A fixed window of 8 counts also fails no good part, but finds an offset moved by 6 steps
+in only 2 to 5 % of parts. The table Check window from the model gives every window considered. On transistors,
+the worst of the drift bench's 30 samples drifts 3.10 steps at -40 C at code -9, where W is 6. The check has run
+in the logic bench and the model. It has not yet run on transistors in the co-simulation, which is listed in
+signoff/pending.
+
 Trim controller
 ---------------
 
@@ -184,21 +311,40 @@ handshake and its use on the tester are given in the Trim procedure.
    * - start
      - input
      - a rising edge starts a search, including a start that is high when reset is released
+   * - check
+     - input
+     - a rising edge starts a check of the fuse code
+   * - ready
+     - input
+     - the macro's ready, synchronised inside
+   * - fuse[5:0], fuse_parity
+     - input
+     - the fuse code and its parity fuse (even parity over the seven bits)
    * - cmp
      - input
      - comparator output, synchronised inside
    * - code[5:0]
      - output
-     - two's complement code, 0 after reset, held from done until the next start edge
+     - two's complement code. It equals fuse through logic alone from reset until a search runs, and holds the
+       search's result until the next reset.
+   * - centre
+     - output
+     - high from a start or check edge until done
    * - busy
      - output
-     - high from the start edge until done rises
+     - high from the start or check edge until done rises
    * - done
      - output
-     - high at the end of a search until the next start edge
+     - high at the end of a search or check until the next edge
    * - saturated
      - output
-     - high with done when the search ended at N = 0 or 63
+     - high with done when the search ended at N = 0 or 63, or lost ready
+   * - check_fail
+     - output
+     - high with done when a check's decision disagreed, or the check lost ready
+   * - fuse_error
+     - output
+     - high while the fuses have odd parity, with no clock
 
 The controller goes through the PDK's stock OpenROAD flow with a 10 ns clock, and is timed on the routed layout
 with its extracted parasitics at the slow and fast Liberty corners, each alone, with a 5 % derate. The flow's
@@ -209,16 +355,17 @@ own LVS step fails as installed and is not run.
 
    * - Figure
      - Value
-   * - Cells (logic, without fill)
-     - 229, of which 30 flip-flops
+   * - Cells
+     - 537
    * - Routing violations
      - 0
    * - Setup slack, slow and fast
-     - 6.87 ns and 7.51 ns
+     - 6.19 ns and 7.30 ns
    * - Hold slack, slow and fast
-     - 0.564 ns and 0.175 ns
+     - 0.565 ns and 0.175 ns
 
-These come from the flow bench in the clean-clone run of commit 4d49303 on 2026-12-23. The slow Liberty of the PDK is at
+These come from ``python3 flow/run.py`` on the controller with the self-test, run by hand on 2026-12-23 before
+the clean-clone run. check and ready are asynchronous inputs and the fuses are static, so none of them is timed. The slow Liberty of the PDK is at
 1.08 V and 125 C, which is close to but above the macro's 1.05 V minimum.
 
 Model

@@ -221,3 +221,58 @@ stepping, source stepping and the transient operating point, while the sweeps be
 that fails is now tried again half a step over, which passed on that sample (residual 0.052 mV). If that fails
 too and the previous sweep already resolves the trip to 5 uV, its level is kept and the reason is written to
 trip_notes.log in the run's folder.
+
+19. No slot for the centring unit
+---------------------------------
+
+The unit array was full (64 reference units, 63 segment units and the balance unit in 16 rows of 8). The centring
+unit takes the slot beside the balance unit, and the reference diode keeps 63 units, so i0 is idac / 63 and the
+step rose by 1.6 % (0.3183 to 0.3240 mV at tt, extracted, from 0.3136 to 0.3190 mV). With centre low the unit's
+switch is left open rather than steered to a dump. The open switch leaks 2.7 nA from foldn at ff_hot, which makes
+the centring shift 0.473 of a step there instead of 0.5 (about 13 uV), and a dump would have needed a second
+switch, an inverter and a vdd wire among the folding buses. Stacking Via1 and Via2 on the unit's stub left a
+Metal2 island below the minimum area, so a 0.4 um square of Metal2 was added at the stack.
+
+20. Long NMOS devices conduct with no gate drive at ff and 125 C
+----------------------------------------------------------------
+
+With en low and every gate on vbn at 0 V, the first off state drew 1.63 uA from vdd at ff_hot (1.84 % of the
+running current). An 8 um by 4 um NMOS passes about 0.6 uA at zero gate drive there. The paths are now cut rather
+than left to vbn: an en switch in series with the vbpc sink, and ready_b switches in the sources of the stage-2
+input and its trip replica. A cascode in the vbpc sink was tried first and moved vbpc, which also biases the idac
+cascode, so the step changed by 1.3 %. The off current is now 0.55 uA at ff_hot (0.61 %). The 1 um long off
+switches that hold the bias nodes leaked into vbn and the ibias pin, and were shortened to 0.13 um.
+
+21. Bias-good detector read good with no bench current
+------------------------------------------------------
+
+The detector's copy of the reference current alone passed about 0.6 uA at ff_hot with no bench current, against a
+fixed source near 0.8 uA. The copy is now cascoded from ibias, which falls to 0 V without current. With a 10 um
+long fixed source the threshold reached 0.96 uA at ff, -40 C, 1.32 V, a factor of only 1.46 below the lowest bench
+current in range, so the source is 15 um long (0.16 to 0.36 uA at the four corners, 0.64 uA at that crossing).
+
+22. Stage-2 supply switch moved the offset
+------------------------------------------
+
+A 2 um switch in the stage-2 input's source dropped about 3 mV and moved the stage-2 trip, which shifted the
+offset by 10.7 uV. 8 um switches shift it by 3.0 uV at every code (codes at tt, nominal devices, schematic).
+Holding the clamp replica's gate at vss while off made the low replica conduct backwards from the trip node, so
+the replica is cut from vdd instead.
+
+23. Votes before the macro is ready
+-----------------------------------
+
+While ready is low, out is forced high and reads as a decision, so a tester clock above about 2 MHz let the
+controller vote on a macro that was still waking. rt_trimctl now waits until ready has been high for 10 cycles,
+5 us at 2 MHz, the fastest clock it allows. A run that loses ready ends at once: a search with N = 0 and
+saturated, a check with check_fail. The search testbench's timing after reset grew by the wake time.
+
+24. Check window
+----------------
+
+A fixed window of 8 counts passes every good part of the model's population from -40 C to 125 C, but its least
+margin is 1.24 steps and it misses most errors near code 0. The drift grows with the code, because the PTAT step
+moves against the fixed mismatch that it cancels, so the window is W = 3 + floor(3 |c| / 8) counts (least margin
+1.46 steps, model check study at tt). In the model a noiseless check took one vote in place of three, which its
+tests caught. On transistors, the drift bench's 30 samples (tt, schematic) drift at most 3.10 steps at -40 C, at
+code -9 where W is 6.

@@ -160,3 +160,75 @@ eased.
        for done forever.
      - The registered copy of start resets to 0.
      - logic bench (reset_search case)
+
+Third round
+-----------
+
+The design that met every locked row with the core extracted was read again with its own benches run outside
+CI: two mismatch draws with seeds that CI does not use, ten further crossings, and bad inputs and mode changes.
+The findings below led to the centred trim, the power-up check and the enable with its safe state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - major
+     - With no bench current out stays low at tt and ss_cold, and when the bias is lost while running out keeps
+       its last level for 500 us or more. In a DCM buck, out low holds the low side on while reverse current
+       builds.
+     - en, and a bias-good detector in rt_bias (a cascoded copy of the bench current against a fixed PMOS
+       source). While either is low, ready is low and out is forced high by the output gate of rt_stage2.
+     - rows off_out_high, off_ready_low, nocurrent_out_high, nocurrent_ready_low, off_time, loss_time,
+       wake_enable, wake_bias and bias_threshold at every corner; the detector fault
+   * - U2
+     - major
+     - The search leaves 0 to 1 step, and the major carry's step varies with a sigma near a third of a step.
+       One draw of 30 gave 0.388 mV behind a carry step of 0.476 mV.
+     - The centring unit raises Vos by half a step during the search, so the residual lies in (-s/2, s_F - s/2].
+       The model gives 6 parts in 100,000 above 0.4 mV with the binary segments, below 1 in 10,000, so the carry
+       was not repaired (design notes, item 19).
+     - rows residual_27c and residual_centred; residual_centred_cold (printed); the model bench's residual tail
+   * - U3
+     - major
+     - An analog verify at the fuse code with no window flips about 8 % of good parts, because the boundary codes
+       lie within a step of the trip.
+     - The verify step is digital: the code is blown with a parity fuse, the controller is reset, and code and
+       fuse_error are compared.
+     - logic bench (fuse_parity case); trim procedure
+   * - U4
+     - major
+     - A field window wide enough for the worst drift lets every error in fuse bits 0 to 3 pass.
+     - The parity fuse catches every single-bit error at any temperature with no clock. The analog check's window
+       grows with the code, W = 3 + floor(3 |c| / 8).
+     - logic bench (fuse_parity, check_window); the model's check window table
+   * - U5
+     - major
+     - With en low, the bench current late or a fast clock, a check or search votes on out while it is forced
+       high, so a good part fails the check and a search ends at N = 0.
+     - rt_trimctl waits for ready to be high for 10 cycles (5 us at 2 MHz, its fastest clock). A run that loses
+       ready ends with saturated (search) or check_fail (check).
+     - logic bench (ready_low, ready_loss); cosim bench with ready from the macro
+   * - U6
+     - minor
+     - The centring unit shifts the trip by half the nominal step, not half the local step, so the bound is
+       max(s/2, s_F - s/2).
+     - None needed beyond the bound. The model's tail includes it.
+     - the model bench's residual figures
+   * - U7
+     - major
+     - Once rt_bias and rt_stage2 drop their estimated loads, pre's top-level wire reaches only the whole macro's
+       extraction.
+     - The whole macro's configuration runs the delay, clamp and enable rows on its extraction.
+     - not built yet; listed in signoff/pending (whole_macro)
+   * - U8
+     - minor
+     - With en low the ibias pin still takes the bench current, which a vdd-only row does not count.
+     - The ibias pin is held near 0 V while off, and the pin current is printed beside the off current. The
+       datasheet tells the integrator to gate the bench source with en.
+     - enable bench (off_current row, ibias pin figures); datasheet

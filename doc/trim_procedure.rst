@@ -3,9 +3,11 @@ Trim procedure
 
 Each part is trimmed once on the tester, at wafer or final test, by the trim controller rt_trimctl. The
 controller drives the trim pins while it searches, and the code it finds is then blown into the fuses that hold
-the pins for the life of the part. The search ends at the largest offset-binary count N whose offset is still
-positive, so a good part leaves the tester with a residual offset between 0 and one step (0.28 to 0.40 mV at
-27 C), widened a little by the comparator's decision noise.
+the pins for the life of the part. During the search the controller holds centre high, which switches the
+centring unit onto foldn and raises the offset by half a step. The search ends at the largest offset-binary
+count N whose centred offset is still positive, so once centre falls a good part is left with a residual
+between minus half a step and its local step less half a step (about plus or minus 0.16 mV at 27 C), widened a
+little by the comparator's decision noise.
 
 Conditions
 ----------
@@ -26,7 +28,9 @@ Conditions
    * - ibias
      - the chip's own PTAT bench current, 2.0 uA at 27 C, settled after power-up
    * - Controller clock clk
-     - 1 MHz, 50 % duty cycle, CMOS levels of vdd
+     - 1 MHz, 50 % duty cycle, CMOS levels of vdd (2 MHz at most)
+   * - en
+     - high
    * - Trim pins
      - driven by rt_trimctl's code outputs through the fuse block's bypass, with every fuse still intact
 
@@ -48,21 +52,40 @@ Handshake
    * - start
      - in
      - a rising edge starts one search. A start held high starts nothing more.
+   * - check
+     - in
+     - a rising edge starts one check of the fuse code
+   * - ready
+     - in
+     - the macro's ready, synchronised by two flip-flops
+   * - fuse[5:0], fuse_parity
+     - in
+     - the fuses, with the parity fuse making the seven bits' parity even
    * - cmp
      - in
      - the comparator's out, synchronised by two flip-flops inside the controller
    * - code[5:0]
      - out
-     - two's complement code for trim5..trim0, code 0 after reset
+     - two's complement code for trim5..trim0. It equals fuse after reset, through logic alone, until a search
+       runs, and holds a search's result until the next reset.
+   * - centre
+     - out
+     - to the macro's centre pin, high from a start or check edge until done
    * - busy
      - out
-     - high from the start edge until done rises
+     - high from the start or check edge until done rises
    * - done
      - out
-     - high at the end of a search, held until the next start edge
+     - high at the end of a search or check, held until the next edge
    * - saturated
      - out
-     - high with done when the search ended at N = 0 or N = 63, held like done
+     - high with done when the search ended at N = 0 or N = 63, or lost ready, held like done
+   * - check_fail
+     - out
+     - high with done when either decision of a check disagreed, or the check lost ready
+   * - fuse_error
+     - out
+     - high while the seven fuse bits have odd parity, with no clock needed
 
 The sequence is as follows:
 
@@ -70,8 +93,9 @@ The sequence is as follows:
    done and saturated read low.
 2. Raise start. It may stay high until done is seen. A start that is already high when rst_n is released
    counts as a rising edge and starts a search.
-3. Wait for done. The search takes 6 x (8 + 3) cycles for its six bits plus the synchronisers, about 69 us at
-   1 MHz. busy is high throughout. Edges of start while busy are ignored.
+3. Wait for done. The controller first waits until ready has been high for 10 cycles, then takes 6 x (8 + 3)
+   cycles for its six bits plus the synchronisers, about 80 us at 1 MHz. busy is high throughout. Edges of
+   start while busy are ignored.
 4. Read code[5:0] and saturated while done is high. They hold until the next rising edge of start, so the clock
    may keep running and start may stay high.
 
@@ -94,26 +118,26 @@ should be checked before a lot is rejected.
 Fusing
 ------
 
-The six bits of code are blown into the fuses as read, code[5] into the fuse of trim5 and code[0] into that of
-trim0, a blown fuse giving a 1. The controller takes no part in fusing. After fusing, the trim pins are released
-from the bypass so that the fuses drive them.
+The six bits of code are blown into the fuses as read, code[5] into fuse[5] and code[0] into fuse[0], a blown
+fuse giving a 1. fuse_parity is blown when the six bits hold an odd number of ones, so that the seven bits have
+even parity. The controller takes no part in fusing.
 
-Check after fusing
-------------------
+Verify
+------
 
-With the fuses driving the pins and the controller idle, the offset is checked at two input levels. Each check
-reads out at least 15 times, 10 us apart, and takes the majority:
+After fusing, rst_n is pulled low and released. code now follows the fuses through logic alone. The part
+passes when code equals the search's result and fuse_error reads 0. This needs no decision of the comparator,
+because a decision at the fuse code itself lies within a step of the trip and decision noise would fail some
+good parts.
 
-.. list-table::
-   :header-rows: 1
+Field check
+-----------
 
-   * - inp - inn
-     - out must read
-   * - -0.5 mV
-     - low
-   * - +0.5 mV
-     - high
-
-A part that fails either check is rejected. The two levels are the specification's residual bound. Because the
-residual lies between 0 and one step, a part passes with a margin of at least 0.1 mV on the high side and
-0.5 mV on the low side, against an input-referred noise near 0.1 mV rms.
+In the application a rising edge of check, taken while the converter holds the low side on with no inductor
+current (both inputs at 0 V), rechecks the stored code on the comparator. With centre high the controller takes
+a majority of three decisions at count F - W, where out must be low, and at F + W + 1, where out must be high. F
+is the fuse's count and W = 3 + floor(3 |c| / 8) counts for the fuse code c. A side outside 0 to 63 is skipped.
+check_fail rises with done when either decision disagrees, and code returns to the fuses. The check takes
+24 cycles after the wake time. The window follows the drift, so good parts pass from -40 C to 125 C in the
+model (Check window from the model). The check finds a missing bias, an output stuck either way and large DAC or input
+faults, while single fuse-bit errors are found by fuse_error at any temperature.
