@@ -80,23 +80,24 @@ The search runs with the centring unit on, which raises the offset by half a ste
 centred on zero. en low, or a missing bench current, holds ready low and out high, which opens the low side of
 the converter. rt_trimctl takes the fuses with a parity fuse, puts them on the trim pins after reset with no
 clock, flags a parity error, and on a rising edge of check rechecks the fuse code on the comparator within a
-window that grows with the code. The figures below come from `signoff sim` runs made while the modes were built
-(extracted core with rt_bias and rt_stage2 schematic for the residuals, schematic for the rest). The datasheet
-gives them at every corner.
+window that grows with the code. The residual and worst-case figures below come from `signoff run
+signoff/rintrim.toml` in `.ci/run` on a clean clone of commit 7516a07 (extracted core, rt_bias and rt_stage2
+schematic), which ends SIGNOFF PASS on its 32 rows. The figures at each corner come from `signoff sim` runs
+made while the modes were built, on the schematic. The datasheet gives them at every corner.
 
 | Figure | Limit (the project's own) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Centred residual, worst of 30 samples | 0.27 mV or less at tt | 0.161 mV | 0.166 mV | | |
+| Centred residual, worst of 30 samples | 0.27 mV or less at tt | 0.151 mV | 0.170 mV | | |
 | Centring shift at code 0, in steps | | 0.499 | 0.500 | 0.499 | 0.473 |
 | out high and ready low, en low and no bench current | at every corner | met | met | met | met |
 | en falling to out high | 1 us or less | 0.40 ns | 0.72 ns | 0.71 ns | 0.29 ns |
 | Bench current removed to out high | 1 us or less | 0.34 us | 0.37 us | 0.47 us | 0.27 us |
-| en rising to the first correct decision | 5 us or less | 0.22 us | 0.56 us | 0.12 us | 0.08 us |
+| en rising to the first correct decision (worst 0.59 us in the clean-clone run) | 5 us or less | 0.22 us | 0.56 us | 0.12 us | 0.08 us |
 | Bench current returned to the first correct decision | 5 us or less | 0.18 us | 0.20 us | 0.12 us | 0.08 us |
 | vdd current with en low, of the running current | 1 % or less | 0.0095 % | 0.0005 % | 0.057 % | 0.61 % |
 | ibias pin current with en low | printed | 2.00 uA | 1.40 uA | 2.39 uA | 2.92 uA |
 | Detector threshold | 0.05 to 0.7 uA | 0.362 uA | 0.272 uA | 0.157 uA | 0.340 uA |
-| Delay after the input is held at -0.3 V and at vdd | 30 ns or less | 7.9 and 5.6 ns | 12.7 and 8.1 ns | 9.0 and 8.4 ns | 8.5 and 9.3 ns |
+| Delay after the input is held at -0.3 V and at vdd (7.2 to 15.0 ns extracted in the clean-clone run) | 30 ns or less | 7.9 and 5.6 ns | 12.7 and 8.1 ns | 9.0 and 8.4 ns | 8.5 and 9.3 ns |
 | Power-up, out correct as vdd reaches 1.05 V | at every corner | met | met | met | met |
 
 The model gives 6 parts in 100,000 above 0.4 mV with the centred search, so the binary segments were kept. The
