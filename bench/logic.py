@@ -13,8 +13,8 @@ COMPILE_SECONDS = 120
 RUN_SECONDS = 900
 
 SEARCH_CASES = ("sweep", "beyond", "noise_trip", "noise_wide", "held_start", "reset_search", "busy_start")
-CHECK_CASES = ("fuse_parity", "check_pass", "check_window", "check_range", "check_busy", "check_reset", "ready_low",
-               "ready_loss")
+CHECK_CASES = ("fuse_parity", "fuse_intact", "check_pass", "check_window", "check_range", "check_busy", "check_reset",
+               "ready_low", "wait_bound", "ready_loss")
 RESET_CASES = ("x_start", "reset_values", "restart")
 
 FAIL = re.compile(r"fail (\w+) (\S.*)")
@@ -119,12 +119,15 @@ def main():
             raise SystemExit("logic bench: the search testbench measured no search length")
         if "check_cycles" not in check["measures"]:
             raise SystemExit("logic bench: the check testbench measured no check length")
+        if "wait_cycles" not in check["measures"]:
+            raise SystemExit("logic bench: the check testbench measured no wait bound")
 
     print(f"failures = {search['failures'] + check['failures'] + reset['failures']}")
     print(f"unknown_outputs = {reset['unknown']}")
     print(f"checks = {search['checks'] + check['checks'] + reset['checks']}")
     print(f"search_cycles = {search['measures']['search_cycles']}")
     print(f"check_cycles = {check['measures']['check_cycles']}")
+    print(f"wait_cycles = {check['measures']['wait_cycles']}")
 
 
 if __name__ == "__main__":

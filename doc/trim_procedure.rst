@@ -60,7 +60,7 @@ Handshake
      - the macro's ready, synchronised by two flip-flops
    * - fuse[5:0], fuse_parity
      - in
-     - the fuses, with the parity fuse making the seven bits' parity even
+     - the fuses, with the parity fuse making the seven bits' parity odd
    * - cmp
      - in
      - the comparator's out, synchronised by two flip-flops inside the controller
@@ -70,7 +70,7 @@ Handshake
        runs, and holds a search's result until the next reset.
    * - centre
      - out
-     - to the macro's centre pin, high from a start or check edge until done
+     - to the macro's centre pin, high from the end of the wait for ready until done
    * - busy
      - out
      - high from the start or check edge until done rises
@@ -79,13 +79,16 @@ Handshake
      - high at the end of a search or check, held until the next edge
    * - saturated
      - out
-     - high with done when the search ended at N = 0 or N = 63, or lost ready, held like done
+     - high with done when the search ended at N = 0 or N = 63, lost ready, or timed out waiting for it, held
+       like done
    * - check_fail
      - out
-     - high with done when either decision of a check disagreed, or the check lost ready
+     - high with done when either decision of a check disagreed, the check lost ready, or it timed out waiting
+       for it
    * - fuse_error
      - out
-     - high while the seven fuse bits have odd parity, with no clock needed
+     - high while the seven fuse bits have even parity, with no clock needed. A part whose fuses are all intact
+       therefore shows fuse_error.
 
 The sequence is as follows:
 
@@ -95,7 +98,10 @@ The sequence is as follows:
    counts as a rising edge and starts a search.
 3. Wait for done. The controller first waits until ready has been high for 10 cycles, then takes 6 x (8 + 3)
    cycles for its six bits plus the synchronisers, about 80 us at 1 MHz. busy is high throughout. Edges of
-   start while busy are ignored.
+   start while busy are ignored. While the controller waits for ready, centre stays low and the trim pins carry
+   the fuses. The wait is bounded at 64 cycles from the start edge (64 us at 1 MHz, 32 us at 2 MHz, above the
+   macro's longest wake), so ready must rise within 52 cycles of it. A search that times out ends with done and
+   saturated at N = 0.
 4. Read code[5:0] and saturated while done is high. They hold until the next rising edge of start, so the clock
    may keep running and start may stay high.
 
@@ -119,8 +125,10 @@ Fusing
 ------
 
 The six bits of code are blown into the fuses as read, code[5] into fuse[5] and code[0] into fuse[0], a blown
-fuse giving a 1. fuse_parity is blown when the six bits hold an odd number of ones, so that the seven bits have
-even parity. The controller takes no part in fusing.
+fuse giving a 1. fuse_parity is blown when the six bits hold an even number of ones, so that the seven bits have
+odd parity. A part trimmed to code 0 therefore blows its parity fuse alone. An untrimmed part, whose fuses are
+all intact, reads code 0 with fuse_error high, so it cannot pass for a part trimmed to code 0. The controller
+takes no part in fusing.
 
 Verify
 ------
@@ -137,7 +145,16 @@ In the application a rising edge of check, taken while the converter holds the l
 current (both inputs at 0 V), rechecks the stored code on the comparator. With centre high the controller takes
 a majority of three decisions at count F - W, where out must be low, and at F + W + 1, where out must be high. F
 is the fuse's count and W = 3 + floor(3 |c| / 8) counts for the fuse code c. A side outside 0 to 63 is skipped.
-check_fail rises with done when either decision disagrees, and code returns to the fuses. The check takes
-24 cycles after the wake time. The window follows the drift, so good parts pass from -40 C to 125 C in the
+check_fail rises with done when either decision disagrees, and code returns to the fuses, so a check never
+leaves a search's result on the pins. The check takes 24 cycles after the wake time. It waits for ready as the
+search does, with the fuses on the pins and centre low, and a check that times out ends with check_fail. The window follows the drift, so good parts pass from -40 C to 125 C in the
 model (Check window from the model). The check finds a missing bias, an output stuck either way and large DAC or input
 faults, while single fuse-bit errors are found by fuse_error at any temperature.
+
+A fuse count within W of count 0 or 63 is checked on one side only: counts 0 to 10 (codes -32 to -22) by the
+decision at F + W + 1 alone, and counts 53 to 63 (codes 21 to 31) by the decision at F - W alone. An out stuck
+on the tested side passes there. No part of the model's population of 100,000 is trimmed to such a count (their
+counts span 15 to 51), so this costs coverage only on parts far out in the offset distribution.
+
+start must be held low in the field. A start edge after the fuses are blown replaces the fuses' code with a
+search on whatever the inputs carry, and with the converter switching that search has no meaning.

@@ -1,6 +1,7 @@
 module rt_trimctl #(
     parameter int SETTLE = 8,
     parameter int WAKE = 10,
+    parameter int WAIT = 64,
     parameter int WINDOW = 3,
     parameter int GROWTH = 3
 ) (
@@ -45,6 +46,7 @@ module rt_trimctl #(
     logic [5:0] count;
     logic [2:0] bit_index;
     logic [3:0] timer;
+    logic [5:0] waited;
     logic [1:0] samples;
     logic [1:0] lows;
     logic [1:0] lows_next;
@@ -127,9 +129,11 @@ module rt_trimctl #(
             count      <= 6'd32;
             bit_index  <= 3'd0;
             timer      <= 4'd0;
+            waited     <= 6'd0;
             samples    <= 2'd0;
             lows       <= 2'd0;
             busy       <= 1'b0;
+            centre     <= 1'b0;
             done       <= 1'b0;
             saturated  <= 1'b0;
             check_fail <= 1'b0;
@@ -138,9 +142,11 @@ module rt_trimctl #(
                 IDLE: begin
                     if (start_edge || check_edge) begin
                         checking   <= !start_edge;
-                        from_count <= 1'b1;
+                        from_count <= awake;
+                        centre     <= awake;
                         bit_index  <= 3'd5;
                         timer      <= 4'd0;
+                        waited     <= 6'd0;
                         disagree   <= 1'b0;
                         busy       <= 1'b1;
                         done       <= 1'b0;
@@ -158,17 +164,37 @@ module rt_trimctl #(
                     end
                 end
 
+                // The fuses stay on the pins with centre low until the wake time has passed. A run that
+                // waits WAIT cycles ends flagged in the same way as one that loses ready.
                 WAKING: begin
-                    if (awake) state <= SETTLING;
+                    if (awake) begin
+                        from_count <= 1'b1;
+                        centre     <= 1'b1;
+                        state      <= SETTLING;
+                    end else if (waited == 6'(WAIT - 1)) begin
+                        busy  <= 1'b0;
+                        done  <= 1'b1;
+                        state <= IDLE;
+                        if (checking) begin
+                            check_fail <= 1'b1;
+                        end else begin
+                            from_count <= 1'b1;
+                            count      <= 6'd0;
+                            saturated  <= 1'b1;
+                        end
+                    end else begin
+                        waited <= waited + 6'd1;
+                    end
                 end
 
                 SETTLING, SAMPLING: begin
                     // Ready lost mid-run ends it flagged: a search at N = 0 with saturated, as a part
                     // beyond the range, and a check as failed with the fuses back on the pins.
                     if (!awake) begin
-                        busy  <= 1'b0;
-                        done  <= 1'b1;
-                        state <= IDLE;
+                        busy   <= 1'b0;
+                        centre <= 1'b0;
+                        done   <= 1'b1;
+                        state  <= IDLE;
                         if (checking) begin
                             check_fail <= 1'b1;
                             from_count <= 1'b0;
@@ -197,6 +223,7 @@ module rt_trimctl #(
                         end else begin
                             from_count <= 1'b0;
                             busy       <= 1'b0;
+                            centre     <= 1'b0;
                             done       <= 1'b1;
                             check_fail <= disagree || wrong;
                             state      <= IDLE;
@@ -204,6 +231,7 @@ module rt_trimctl #(
                     end else if (bit_index == 3'd0) begin
                         count     <= kept;
                         busy      <= 1'b0;
+                        centre    <= 1'b0;
                         done      <= 1'b1;
                         saturated <= kept == 6'd0 || kept == 6'd63;
                         state     <= IDLE;
@@ -219,9 +247,9 @@ module rt_trimctl #(
         end
     end
 
-    // the fuses reach the pins through gates alone until a search or check takes over
+    // The fuses reach the pins through gates alone until a search or check takes over. The parity is odd,
+    // so a part with every fuse intact shows fuse_error.
     assign code       = from_count ? {~count[5], count[4:0]} : fuse;
-    assign centre     = busy;
-    assign fuse_error = ^{fuse_parity, fuse};
+    assign fuse_error = ~^{fuse_parity, fuse};
 
 endmodule

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 import pytest
 
-from model.check import TEMPS, Window, check, fuse_pairs, read_folder
+from model.check import STUCK_HIGH, STUCK_LOW, TEMPS, Window, check, fuse_pairs, one_sided, read_folder
 from model.parameters import ModelError
 
 STEP = 0.3e-3
@@ -57,6 +57,21 @@ def test_check_refuses_bad_input():
         check(np.zeros((1, 64)), np.array([64]), Window(4))
     with pytest.raises(ModelError):
         check(np.zeros((1, 64)), np.array([3]), Window(4), noise_rms=1e-4)
+
+
+def test_one_sided_counts():
+    only_high, only_low = one_sided(Window(3, 3))
+    assert list(only_high) == list(range(0, 11))
+    assert list(only_low) == list(range(53, 64))
+    only_high, only_low = one_sided(Window(0))
+    assert list(only_high) == [] and list(only_low) == [63]
+
+
+def test_stuck_out_passes_on_the_decided_side_alone():
+    window = Window(3, 3)
+    counts = np.array([8, 55])
+    assert list(check(np.full((2, 64), STUCK_HIGH), counts, window)) == [False, True]
+    assert list(check(np.full((2, 64), STUCK_LOW), counts, window)) == [True, False]
 
 
 def test_fuse_pairs_cover_every_double_error():

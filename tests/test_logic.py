@@ -90,8 +90,8 @@ def test_time_out_is_not_a_pass(monkeypatch, tmp_path):
 def test_clean_check_counts():
     result = parse(text("logic_check_clean.txt"), CHECK_CASES)
     assert result["failures"] == 0
-    assert result["checks"] == 2728
-    assert result["measures"] == {"check_cycles": 24}
+    assert result["checks"] == 2745
+    assert result["measures"] == {"check_cycles": 24, "wait_cycles": 64}
 
 
 def test_check_failures_are_counted():
@@ -121,6 +121,16 @@ def test_missing_check_length_fails(monkeypatch, capsys):
     assert "check length" in str(stop.value)
 
 
+def test_missing_wait_bound_fails(monkeypatch, capsys):
+    outputs = {"tb_search": text("logic_search_clean.txt"),
+               "tb_check": text("logic_check_clean.txt").replace("measure wait_cycles 64\n", ""),
+               "tb_reset": text("logic_reset_clean.txt")}
+    monkeypatch.setattr(logic, "simulate", lambda top, folder: outputs[top])
+    with pytest.raises(SystemExit) as stop:
+        logic.main()
+    assert "wait bound" in str(stop.value)
+
+
 def test_bench_sums_all_three_testbenches(monkeypatch, capsys):
     outputs = {"tb_search": text("logic_search_failures.txt"),
                "tb_check": text("logic_check_failures.txt"),
@@ -130,3 +140,4 @@ def test_bench_sums_all_three_testbenches(monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "failures = 6\n" in printed
     assert "check_cycles = 24\n" in printed
+    assert "wait_cycles = 64\n" in printed

@@ -7,6 +7,7 @@ module tb_check;
     localparam int WINDOW = 3;
     localparam int GROWTH = 3;
     localparam int WAKE_CYCLES = 10;
+    localparam int WAIT_CYCLES = 64;
     localparam int SEARCH_CYCLES = 68;
     localparam int DECISION_CYCLES = SETTLE + 3;
     localparam int TIMEOUT_CYCLES = 200;
@@ -62,7 +63,7 @@ module tb_check;
 
     task automatic blow(input int count);
         fuse = code_of(count);
-        fuse_parity = ^code_of(count);
+        fuse_parity = ~^code_of(count);
     endtask
 
     // check bookkeeping
@@ -96,39 +97,50 @@ module tb_check;
         $display("case %s checks=%0d failures=%0d", case_name, case_checks, case_failures);
     endtask
 
-    // One run from its input rising at a falling edge, watched on every rising edge until done. The counts
-    // that the code holds while busy are kept in order with their lengths, and centre must follow busy.
+    // One run from its input rising at a falling edge, watched on every rising edge until done. A run may
+    // first wait for ready with centre low and the fuses on the pins. From its first count centre must
+    // follow busy, and the counts are kept in order with their lengths.
     int run_busy_edge;
     int run_done_edge;
+    int run_waits;
     int run_counts[$];
     int run_lengths[$];
     bit run_steady;
 
     task automatic watch_run(input int edges);
         bit seen_busy;
+        bit seen_centre;
         seen_busy = 1'b0;
+        seen_centre = 1'b0;
         run_busy_edge = -1;
         run_done_edge = -1;
+        run_waits = 0;
         run_counts.delete();
         run_lengths.delete();
         run_steady = 1'b1;
         for (int edge_index = 0; edge_index < edges && run_done_edge < 0; edge_index++) begin
             @(posedge clk);
             #1;
-            if (centre !== busy) run_steady = 1'b0;
-            if (busy === 1'b1) begin
-                if (!seen_busy) begin
-                    seen_busy = 1'b1;
-                    run_busy_edge = edge_index;
-                    if (done !== 1'b0) run_steady = 1'b0;
-                end
+            if (busy === 1'b1 && centre === 1'b0) begin
+                run_waits++;
+                if (seen_centre || code !== fuse) run_steady = 1'b0;
+            end else if (centre !== busy) begin
+                run_steady = 1'b0;
+            end
+            if (centre === 1'b1) seen_centre = 1'b1;
+            if (busy === 1'b1 && centre === 1'b1) begin
                 if (run_counts.size() == 0 || run_counts[$] != count_of(code)) begin
                     run_counts.push_back(count_of(code));
                     run_lengths.push_back(1);
                 end else begin
                     run_lengths[run_lengths.size() - 1] = run_lengths[run_lengths.size() - 1] + 1;
                 end
-            end else if (seen_busy) begin
+            end
+            if (busy === 1'b1 && done !== 1'b0) run_steady = 1'b0;
+            if (busy === 1'b1 && !seen_busy) begin
+                seen_busy = 1'b1;
+                run_busy_edge = edge_index;
+            end else if (busy !== 1'b1 && seen_busy) begin
                 if (done === 1'b1) run_done_edge = edge_index;
                 else run_steady = 1'b0;
             end
@@ -229,12 +241,20 @@ module tb_check;
         int rises;
         bit last_busy;
         bit held;
+        logic power_up_error;
+        string phase_name;
+        string mode_name;
+        string late_name;
 
-        // parity and the fuses on the pins with no clock, in reset and after it
-        begin_case("fuse_parity");
+        // the fuses start intact, with no clock and before any reset
         clock_on = 1'b0;
-        #5 rst_n = 1'b0;
+        #1 power_up_error = fuse_error;
+
+        // odd parity and the fuses on the pins with no clock, in reset and after it
+        begin_case("fuse_parity");
+        #4 rst_n = 1'b0;
         for (int phase = 0; phase < 2; phase++) begin
+            phase_name = phase == 0 ? "in reset" : "after reset";
             if (phase == 1) begin
                 clock_on = 1'b1;
                 repeat (3) @(negedge clk);
@@ -245,19 +265,58 @@ module tb_check;
             for (int value = 0; value < 64; value++) begin
                 for (int flipped = -1; flipped < 7; flipped++) begin
                     fuse = 6'(value);
-                    fuse_parity = ^fuse;
+                    fuse_parity = ~^fuse;
                     if (flipped == 6) fuse_parity = ~fuse_parity;
                     else if (flipped >= 0) fuse[flipped] = ~fuse[flipped];
                     #10;
                     if (!passed(fuse_error === (flipped >= 0) && code === fuse))
-                        fail($sformatf("%s fuse %b parity %b shows fuse_error %b, code %b",
-                                       phase == 0 ? "in reset" : "after reset", fuse, fuse_parity, fuse_error,
-                                       code));
+                        fail($sformatf("%s fuse %b parity %b shows fuse_error %b, code %b", phase_name, fuse,
+                                       fuse_parity, fuse_error, code));
                 end
             end
         end
         clock_on = 1'b1;
         repeat (WAKE_CYCLES + 4) @(negedge clk);
+        end_case;
+
+        // Every fuse intact, the state of an untrimmed part, raises fuse_error with the clock stopped, in
+        // reset, idle and through a check. The pins carry code 0 whenever no run holds them.
+        begin_case("fuse_intact");
+        if (!passed(power_up_error === 1'b1))
+            fail($sformatf("intact fuses at power-up show fuse_error %b", power_up_error));
+        fuse = 6'd0;
+        fuse_parity = 1'b0;
+        @(negedge clk) clock_on = 1'b0;
+        #10;
+        if (!passed(fuse_error === 1'b1 && code === 6'd0))
+            fail($sformatf("intact fuses with the clock stopped show fuse_error %b, code %b", fuse_error, code));
+        rst_n = 1'b0;
+        #10;
+        if (!passed(fuse_error === 1'b1 && code === 6'd0))
+            fail($sformatf("intact fuses in reset with no clock show fuse_error %b, code %b", fuse_error, code));
+        clock_on = 1'b1;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        held = 1'b1;
+        repeat (WAKE_CYCLES + 4) begin
+            @(posedge clk);
+            #1;
+            if (fuse_error !== 1'b1 || code !== 6'd0) held = 1'b0;
+        end
+        if (!passed(held)) fail("intact fuses lose fuse_error or code 0 while idle with the clock running");
+        trim_part(32, 0.5);
+        held = 1'b1;
+        @(negedge clk) check = 1'b1;
+        repeat (2 * DECISION_CYCLES + 6) begin
+            @(posedge clk);
+            #1;
+            if (fuse_error !== 1'b1) held = 1'b0;
+        end
+        if (!passed(held && done === 1'b1 && code === 6'd0))
+            fail($sformatf("intact fuses through a check hold fuse_error %b, end with done %b, code %b", held,
+                           done, code));
+        @(negedge clk) check = 1'b0;
+        repeat (3) @(negedge clk);
         end_case;
 
         // the right fuse count passes wherever the trip lies in its step
@@ -365,36 +424,36 @@ module tb_check;
         end
         end_case;
 
-        // start and check with ready low wait with busy and centre high, then run once ready has woken
+        // start and check with ready low wait with busy high, centre low and the fuses on the pins, then run
+        // once ready has woken
         begin_case("ready_low");
         trim_part(45, 0.4);
         blow(45);
         for (int mode = 0; mode < 2; mode++) begin
+            mode_name = mode == 0 ? "search" : "check";
             @(negedge clk) ready = 1'b0;
             repeat (3) @(negedge clk);
             if (mode == 0) start = 1'b1;
             else check = 1'b1;
             held = 1'b1;
             repeat (3) @(posedge clk);
-            repeat (50) begin
+            repeat (30) begin
                 @(posedge clk);
                 #1;
-                if (busy !== 1'b1 || centre !== 1'b1 || done !== 1'b0
-                    || count_of(code) != (mode == 0 ? 32 : 45 - window(45)))
-                    held = 1'b0;
+                if (busy !== 1'b1 || centre !== 1'b0 || done !== 1'b0 || code !== fuse) held = 1'b0;
             end
             if (!passed(held))
-                fail($sformatf("%s with ready low shows busy %b, centre %b, done %b, count %0d",
-                               mode == 0 ? "search" : "check", busy, centre, done, count_of(code)));
+                fail($sformatf("%s with ready low shows busy %b, centre %b, done %b, code %b against fuse %b",
+                               mode_name, busy, centre, done, code, fuse));
             @(negedge clk) ready = 1'b1;
             watch_run(TIMEOUT_CYCLES);
             if (!passed(run_done_edge == 2 + WAKE_CYCLES + (mode == 0 ? SEARCH_CYCLES - 2 : 2 * DECISION_CYCLES)
-                        && run_steady))
-                fail($sformatf("%s done %0d edges after ready rose", mode == 0 ? "search" : "check",
-                               run_done_edge));
+                        && run_waits == 2 + WAKE_CYCLES && run_steady))
+                fail($sformatf("%s done %0d edges after ready rose, %0d edges waiting, steady %0d", mode_name,
+                               run_done_edge, run_waits, run_steady));
             if (!passed(mode == 0 ? count_of(code) == 45 && saturated === 1'b0 : check_fail === 1'b0))
-                fail($sformatf("%s after the wait ends at count %0d, saturated %b, check_fail %b",
-                               mode == 0 ? "search" : "check", count_of(code), saturated, check_fail));
+                fail($sformatf("%s after the wait ends at count %0d, saturated %b, check_fail %b", mode_name,
+                               count_of(code), saturated, check_fail));
             @(negedge clk);
             start = 1'b0;
             check = 1'b0;
@@ -415,6 +474,59 @@ module tb_check;
                            check_fail));
         @(negedge clk) check = 1'b0;
         repeat (3) @(negedge clk);
+        end_case;
+
+        // A run gives up WAIT_CYCLES edges after busy rises if the wake time has not passed: a search at
+        // count 0 with saturated, a check with check_fail and the fuses on the pins, both with done. Ready
+        // returning so that the wake time ends on the last of those edges still runs, one edge later does not.
+        begin_case("wait_bound");
+        trim_part(29, 0.6);
+        blow(29);
+        for (int mode = 0; mode < 2; mode++) begin
+            mode_name = mode == 0 ? "search" : "check";
+            for (int late = 0; late < 3; late++) begin
+                late_name = late == 0 ? "ready low throughout" : late == 1 ? "ready back in time" : "ready back late";
+                @(negedge clk) ready = 1'b0;
+                repeat (4) @(negedge clk);
+                if (mode == 0) start = 1'b1;
+                else check = 1'b1;
+                fork
+                    watch_run(TIMEOUT_CYCLES);
+                    if (late > 0) begin
+                        repeat (WAIT_CYCLES - WAKE_CYCLES + late - 1) @(posedge clk);
+                        @(negedge clk) ready = 1'b1;
+                    end
+                join
+                if (late == 1) begin
+                    if (!passed(run_done_edge == 2 + WAIT_CYCLES
+                                                 + (mode == 0 ? SEARCH_CYCLES - 2 : 2 * DECISION_CYCLES)
+                                && run_waits == WAIT_CYCLES && run_steady))
+                        fail($sformatf("%s with %s done at edge %0d, %0d edges waiting, steady %0d", mode_name,
+                                       late_name, run_done_edge, run_waits, run_steady));
+                    if (!passed(mode == 0 ? count_of(code) == 29 && saturated === 1'b0 && check_fail === 1'b0
+                                          : code === fuse && check_fail === 1'b0 && saturated === 1'b0))
+                        fail($sformatf("%s with %s ends with code %b, saturated %b, check_fail %b", mode_name,
+                                       late_name, code, saturated, check_fail));
+                end else begin
+                    if (!passed(run_done_edge == 2 + WAIT_CYCLES && run_waits == WAIT_CYCLES
+                                && run_counts.size() == 0 && run_steady))
+                        fail($sformatf("%s with %s done at edge %0d, %0d edges waiting, %0d counts, steady %0d",
+                                       mode_name, late_name, run_done_edge, run_waits, run_counts.size(),
+                                       run_steady));
+                    if (!passed(busy === 1'b0 && centre === 1'b0 && done === 1'b1
+                                && (mode == 0 ? count_of(code) == 0 && saturated === 1'b1 && check_fail === 1'b0
+                                              : code === fuse && check_fail === 1'b1 && saturated === 1'b0)))
+                        fail($sformatf("%s with %s ends with code %b, busy %b, done %b, saturated %b, check_fail %b",
+                                       mode_name, late_name, code, busy, done, saturated, check_fail));
+                end
+                if (mode == 1 && late == 0) $display("measure wait_cycles %0d", run_done_edge - 2);
+                @(negedge clk);
+                start = 1'b0;
+                check = 1'b0;
+                ready = 1'b1;
+                repeat (WAKE_CYCLES + 4) @(negedge clk);
+            end
+        end
         end_case;
 
         // ready falling mid-run ends a search at count 0 with saturated and a check with check_fail

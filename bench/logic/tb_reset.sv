@@ -46,7 +46,7 @@ module tb_reset;
             .check      (part_check),
             .ready      (1'b1),
             .fuse       (part_fuse_bits),
-            .fuse_parity(^part_fuse_bits ^ PARITY_ERROR),
+            .fuse_parity(~^part_fuse_bits ^ PARITY_ERROR),
             .cmp        (part_cmp),
             .code       (outputs[WIDTH*i +: 6]),
             .centre     (outputs[WIDTH*i + 6]),

@@ -126,7 +126,8 @@ module tb_search;
 
     // One search from start rising at a falling edge. Edge 0 is the first rising edge after it, and busy
     // must rise at edge 2 and done at edge 68. When the same falling edge releases reset, busy is later by
-    // the reset synchroniser and done also by the wake time, which restarts with reset.
+    // the reset synchroniser and done also by the wake time, which restarts with reset. While it waits,
+    // centre stays low and the fuses stay on the pins.
     int search_delay;
     int search_busy_edge;
     int search_done_edge;
@@ -135,19 +136,27 @@ module tb_search;
 
     task automatic run_search(input bit keep_start, input bit release_reset);
         bit seen_busy;
+        bit seen_centre;
         search_delay = release_reset ? RELEASE_CYCLES : 0;
         search_wake = release_reset ? WAKE_CYCLES : 0;
         search_busy_edge = -1;
         search_done_edge = -1;
         search_steady = 1'b1;
         seen_busy = 1'b0;
+        seen_centre = 1'b0;
         @(negedge clk);
         start = 1'b1;
         if (release_reset) rst_n = 1'b1;
         for (int edge_index = 0; edge_index < TIMEOUT_CYCLES && search_done_edge < 0; edge_index++) begin
             @(posedge clk);
             #1;
-            if (centre !== busy || check_fail !== 1'b0) search_steady = 1'b0;
+            if (busy === 1'b1 && centre === 1'b0) begin
+                if (seen_centre || code !== fuse) search_steady = 1'b0;
+            end else if (centre !== busy) begin
+                search_steady = 1'b0;
+            end
+            if (centre === 1'b1) seen_centre = 1'b1;
+            if (check_fail !== 1'b0) search_steady = 1'b0;
             if (!seen_busy) begin
                 if (busy === 1'b1) begin
                     seen_busy = 1'b1;
