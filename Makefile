@@ -64,19 +64,27 @@ model-records: setup all
 	$(PYTHON) model/records.py --out $(MODEL_RECORDS) --jobs 2
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI
-# (op and gm1 read device currents by instance name, so they run on the schematic)
+# (op and gm1 read device currents by instance name, so they run on the schematic); one log a run in
+# build/crossings, CROSSING_JOBS runs at a time
 CROSSINGS := "tt --at temp=125 --at vdd=1.05" "ss_hot" "ff_hot --at vdd=1.05" "ss_cold" "ff_hot --at temp=-40" \
 	"ff_hot_wcs" "ss_cold_bcs" "fs_cold" "fs_hot" "sf_cold" "sf_hot" "ff_hot --at temp=-40 --at vdd=1.05" \
 	"tt --at temp=-40 --at vdd=1.32" "ss_hot_bcs" "ss_cold_high" "ff_hot_low"
+CROSSING_BENCHES := codes delay clamp supply enable bias_loss bias_good bias_ripple wake
+CROSSING_JOBS ?= 4
 crossings: setup all
+	mkdir -p build/crossings
 	for crossing in $(CROSSINGS); do \
+		name=$$(echo "$$crossing" | sed 's/ --at /_/g; s/[=.]/_/g'); \
 		for bench in op gm1; do \
-			signoff sim bench/crossings.toml $$bench --schematic --corner $$crossing --out build/crossings/$$bench | head -n 1; \
+			echo "$$bench $$name --schematic --corner $$crossing"; \
 		done; \
-		for bench in codes delay clamp supply; do \
-			signoff sim bench/crossings.toml $$bench --samples 0 --corner $$crossing --out build/crossings/$$bench | head -n 1; \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "$$bench $$name --samples 0 --corner $$crossing"; \
 		done; \
-	done
+	done | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
+		'bench=$$0; name=$$1; shift; signoff sim bench/crossings.toml $$bench "$$@" \
+		--out build/crossings/$$bench/$$name > build/crossings/$${bench}_$$name.log 2>&1; \
+		head -n 1 build/crossings/$${bench}_$$name.log'
 
 clean:
 	rm -rf build

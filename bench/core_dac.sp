@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vdigital vdigital 0 {vdd}
 bptat 0 ibias i = iptat*(temper+273.15)/300.15
 rptat ibias 0 100meg
-xbias vdd 0 ibias vdigital vbn vbnc vbp vbpc idac ready rt_bias
+xbias vdd 0 ibias vdigital vbn vbnc vbp vbpc idac bias_good ready rt_bias
 
 * inputs at 0 V through the source impedance, pre held where stage 2 trips
 rinp inp 0 2k

@@ -50,17 +50,24 @@ echo "vbp_v = $&vbp_v"
 echo "vbpc_v = $&vbpc_v"
 echo "idac_v = $&idac_v"
 
-* en falling to out high, en rising to ready and to out low again
+* en falling to out high, en rising to ready
 meas tran off_time trig v(en) val=$half fall=1 targ v(out) val=$half rise=1
 meas tran ready_time trig v(en) val=$half rise=1 targ v(ready) val=$half rise=last
-meas tran wake_time trig v(en) val=$half rise=1 targ v(out) val=$half fall=last
 let off_ns = off_time * 1e9
 let ready_us = ready_time * 1e6
-let wake_us = wake_time * 1e6
 echo "off_ns = $&off_ns"
 echo "ready_us = $&ready_us"
-echo "wake_us = $&wake_us"
+
+* en rising to the first correct decision, the last crossing of 10 % of vdd before the run ends 8 us later
+* Out still above that level at the end leaves wake_us unprinted, and so does a last crossing before en rose.
+let limit = 0.1 * v(vdd)[0]
+let wake_time = -1
+meas tran wake_time trig v(en) val=$half rise=1 targ v(out) val=$&limit cross=last
 meas tran out_end find v(out) at=30u
 echo "out_end_v = $&out_end"
+if out_end < limit and wake_time > 0
+  let wake_us = wake_time * 1e6
+  echo "wake_us = $&wake_us"
+end
 .endc
 .end

@@ -14,10 +14,10 @@ xcode3 trim3 vdd 0 sg13g2_tielo
 xcode2 trim2 vdd 0 sg13g2_tielo
 xcode1 trim1 vdd 0 sg13g2_tielo
 xcode0 trim0 vdd 0 sg13g2_tielo
-xbias vdd 0 ibias vdd vbn vbnc vbp vbpc idac ready rt_bias
+xbias vdd 0 ibias vdd vbn vbnc vbp vbpc idac bias_good ready rt_bias
 vshift vbnc vbnc_core dc 0
 xcore vdd 0 inp inn pre vbp vbpc vbnc_core vbn idac 0 trim5 trim4 trim3 trim2 trim1 trim0 rt_core
-xstage2 vdd 0 pre vbp vbn ready out rt_stage2
+xstage2 vdd 0 pre vbp vbn bias_good ready out rt_stage2
 xload load out vdd 0 sg13g2_buf_1
 rhalfhigh vdd half 1meg
 rhalflow half 0 1meg

@@ -29,7 +29,7 @@ BIAS = [
     "vdigital vdigital 0 {vdd}",
     "bptat 0 ibias i = iptat*(temper+273.15)/300.15",
     "rptat ibias 0 100meg",
-    "xbias vdd 0 ibias vdigital vbn vbnc vbp vbpc idac ready rt_bias",
+    "xbias vdd 0 ibias vdigital vbn vbnc vbp vbpc idac bias_good ready rt_bias",
 ]
 CORE = [
     "rinp inps inp 2k noisy=0",
@@ -41,7 +41,7 @@ CORE = [
 SCHEMATIC = ["cells/rt_core.spice", "cells/rt_preamp.spice", "cells/rt_trimdac.spice"]
 SCHEMATIC_NAMES = re.compile(r"\brt_(core|preamp|trimdac)\b")
 STAGE2 = [
-    "xstage2 vdd 0 pre vbp vbn ready out rt_stage2",
+    "xstage2 vdd 0 pre vbp vbn bias_good ready out rt_stage2",
     "xload load out vdigital 0 sg13g2_buf_1",
     "cwire out 0 10f",
 ]

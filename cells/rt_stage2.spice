@@ -1,16 +1,16 @@
-.subckt rt_stage2 vdd vss pre vbp vbn ready out
+.subckt rt_stage2 vdd vss pre vbp vbn bias_good ready out
 
 * gain stage
 Xinput s2o pre input_source vdd sg13_lv_pmos w=2u l=0.4u $ w/l of 5 lifts the trip to about 0.6 v at ss, 125 c, on 0.8 um2 of gate
 Xload s2o vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, 2 ua pull-down
-* the input and its replica are cut from vdd while ready is low, because with the bias off the trip node and
-* the clamp gates float up and feed pre into the off folding sources, whose long nmos conduct about 0.5 ua at
-* zero gate drive at ff and 125 c
 Xinput_switch input_source ready_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ under 1 mv at 2 ua, so the stage-2 trip moves little
 
 * trip replica
+* the replica is cut from vdd while bias good is low, because with the bias off the trip node and the clamp
+* gates float up and feed pre into the off folding sources, whose long nmos conduct about 0.5 ua at zero gate
+* drive at ff and 125 c. It runs before ready, so the clamps hold pre at its running level during the wake delay.
 Xtrip trip trip trip_source vdd sg13_lv_pmos w=2u l=0.4u $ copy of xinput
-Xtrip_switch trip_source ready_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ same as xinput_switch
+Xtrip_switch trip_source bias_good_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ same as xinput_switch
 Xtripsink trip vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, same current as xload
 
 * clamp gate replicas
@@ -28,8 +28,8 @@ Xlowsense lowdrive lowgate pre vss sg13_lv_nmos w=0.5u l=0.5u $ small, since its
 Xlowbias lowdrive vbp vdd vdd sg13_lv_pmos w=0.8u l=1u $ one pu, 0.2 ua sets the clamp threshold
 Xlowshunt pre lowdrive vdd vdd sg13_lv_pmos w=3u l=0.13u $ sources the full tail current at ss, -40 c
 Xlowdamp pre lowdrive cap_cmim w=2.6u l=2.6u $ 10 ff across the shunt damps the clamp loop, which rings with its gate-drain overlap alone
-* ready low holds the shunt off, since lowdrive floats with the bias off. The switch rests with almost no vds.
-Xlowdrive_off lowdrive ready vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, about 0.3 ff on lowdrive
+* bias good low holds the shunt off, since lowdrive floats with the bias off. The switch rests with almost no vds.
+Xlowdrive_off lowdrive bias_good vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, about 0.3 ff on lowdrive
 
 * high clamp
 Xhighsense highdrive highgate pre vdd sg13_lv_pmos w=0.5u l=0.5u $ small, since its source sits on pre
@@ -38,6 +38,8 @@ Xhighshunt pre highdrive vss vss sg13_lv_nmos w=2u l=0.13u $ sinks the full tail
 Xhighdamp pre highdrive cap_cmim w=2.6u l=2.6u $ same as xlowdamp
 
 * output gate
+Xgood_inverter_p bias_good_b bias_good vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static level, near minimum
+Xgood_inverter_n bias_good_b bias_good vss vss sg13_lv_nmos w=0.15u l=0.13u $ static level, near minimum
 Xready_inverter_p ready_b ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static level, near minimum
 Xready_inverter_n ready_b ready vss vss sg13_lv_nmos w=0.15u l=0.13u $ static level, near minimum
 * out is the nand of s2o and ready, so out goes high while the bias is off or not yet good. The s2o devices

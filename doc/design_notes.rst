@@ -276,3 +276,67 @@ moves against the fixed mismatch that it cancels, so the window is W = 3 + floor
 1.46 steps, model check study at tt). In the model a noiseless check took one vote in place of three, which its
 tests caught. On transistors, the drift bench's 30 samples (tt, schematic) drift at most 3.10 steps at -40 C, at
 code -9 where W is 6.
+
+25. Ready before the macro had settled
+--------------------------------------
+
+The detector watched vbn alone, so ready rose 0.08 to 0.36 us after en while vbnc and pre were still far from
+their running levels, and with the input 10 mV above the trip out fell to 0 V for 100 to 500 ns after every wake.
+The benches of the modes held the input below the trip, where the false low reads as the right decision, so no
+row saw it. ready now rises a wake delay after the undelayed bias-good level: one pu (about 0.2 uA) charges a
+cap_cmim of 18 um by 18 um (0.49 pF), so the delay follows the bench current. The trip and clamp replicas run
+from the undelayed level and settle during the delay. With a 20 um by 20 um capacitor ready came 0.14 us after
+vdd reached 1.05 V on the 10 us power-up ramp at ss_cold, which failed the power-up row, so the capacitor was
+cut to 324 um^2. At ff_hot the delay (1.14 us) is then still twice the slowest settling of vbnc (0.51 us).
+
+26. Supply term fed from vbp
+----------------------------
+
+The supply term compares an hv NMOS with its gate on vdd against a mirrored 0.2 uA. Fed from the vbp branch, the
+mirror lost its current at low supply, so the term read the supply as good exactly when it was not. The mirror is
+now fed from vbn through a tenth of an nu, and a minimum PMOS holds its diode off while the bench current is
+missing. The threshold is 0.76 to 0.80 V over corners and crossings, below the 0.85 V first aimed at, because a
+higher one delayed ready past 1.05 V on the ss_cold power-up ramp.
+
+27. Hysteresis at ff and 125 C
+------------------------------
+
+A second fixed source of a quarter of the first, switched in while the detector reads no bias, gives the
+hysteresis. At 60 um long it gave 12.4 % at ff_hot, under the 15 % floor, so it is 50 um long (17 to 28 % over
+corners and crossings).
+
+28. No operating point without bench current at -40 C
+-----------------------------------------------------
+
+With no bench current at ss and -40 C, the devices that the missing current leaves floating drive the models to
+NaN, and ngspice's fall-back to a transient operating point passed or failed on small netlist details (a 10 fF
+wire load, an inverter's length). The bias_good bench failed there at every start point tried. A conductance of
+1 pS from every node to ground (rshunt=1e12 in the simulator options) lets gmin stepping converge. It carries
+0.3 pA at a folding node against a unit current of 18 nA at ss_cold, and every figure of CI was taken again with
+it.
+
+29. Co-simulation across several transients
+-------------------------------------------
+
+d_cosim sends an output only when it changes, while the bridges restart at 0 in each transient, so an output that
+stayed high across two transients was lost (the trim pins read 0 V). Every transient of the co-simulated check
+therefore ends with reset low and the fuses at a state that drives every output low. A pulse source as the clock
+put about 20 time points on each edge, so the clock is now a gated XSPICE digital oscillator that reaches only the
+controller, which cut the search from 38 s to 12 s.
+
+30. Trip search run time, again
+-------------------------------
+
+The 20 uV sweep over plus or minus 40 mV cost about 16 s of every deck that includes the trip search. A 1 mV sweep
+now centres a 20 uV sweep over plus or minus 1.2 mV, which centres the 0.2 uV one, and the trip agrees to 0.01 uV
+at the four corners. The operating point that starts each sweep costs about 2 s, as much as 100 points, so a
+fourth sweep would not pay.
+
+31. Supply dip at ss and -40 C
+------------------------------
+
+In a dip of vdd to 0.6 V with 100 ns edges at ss_cold, the comparator upsets about 30 ns before the supply term
+pulls the bias-good level down, and out fell to 83 % of vdd for some 20 ns once the bias-good net carried its
+estimated 10 fF of wire. The same dip gave 96 % with 1 fF. A bias-good driver of twice the minimum width, 0.6 um,
+brings out's lowest level back to 96 % with the 10 fF kept (wake bench, ss_cold, schematic). A driver of 1 um on
+both sides made the same transient stop with a time step too small at the ibias pin, so it was not kept.

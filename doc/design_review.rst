@@ -232,3 +232,115 @@ The findings below led to the centred trim, the power-up check and the enable wi
      - The ibias pin is held near 0 V while off, and the pin current is printed beside the off current. The
        datasheet tells the integrator to gate the bench source with en.
      - enable bench (off_current row, ibias pin figures); datasheet
+
+Fourth round
+------------
+
+The modes were run again outside CI at the four corners, with the input 10 mV above the trip during each wake
+event, with the bench current cut to 35 % while ready stays high, on a mismatch draw with a seed that CI does not
+use, and on a DCM buck power stage. The controller and the new cells were read and each suspicion was
+confirmed by simulation. The plan's repair was then emulated in simulation before it was built (W9 to W13).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - major
+     - With the input 10 mV above the trip, out fell to 0 V for 143 to 216 ns after en rose, for 105 to 172 ns
+       after a 10 ns return of the bench current and for 216 to 511 ns after a 20 us return (schematic, every
+       corner). ready rose 0.08 to 0.36 us after en, while vbnc was still far below its running level and pre
+       had floated low. In a DCM buck the low side stays on while reverse current builds.
+     - ready rises a wake delay after en, the bias and the supply are good: a bias-derived current charges a
+       cap_cmim capacitor. The replicas run from the undelayed bias-good level, so they settle during the
+       delay (W9), and a supply term restarts the wake (W11).
+     - rows wake_enable_above, wake_bias_above and wake_supply_above at every corner; the wake capacitor fault
+   * - W2
+     - major
+     - The enable, bias-loss and power-up benches held the input below the trip, where a false low reads as the
+       right decision, and the wake time took the last half-supply fall of out, which is the ready time.
+     - Benches with the input above the trip take the lowest out from each event onwards. The first correct
+       decision is the time after which out stays below 10 % of vdd.
+     - rows wake_enable and wake_bias (first correct decision) and the wake rows with the input above the trip
+   * - W3
+     - major
+     - An intact fuse reads 0, so with even parity an unblown part read code 0 with no fuse_error, and the field
+       check at code 0 (W = 3) passed any part within about 1.1 mV, half of untrimmed parts.
+     - Odd parity over the seven fuse bits, so the all-intact state raises fuse_error. A part trimmed to code 0
+       blows its parity fuse.
+     - logic bench (fuse_parity and fuses_intact cases); planted fault logic_even_parity
+   * - W4
+     - moderate
+     - With fuse count 40 and ready held low, a check edge left busy and centre high and the pins at F - W after
+       100,000 cycles, with done low. A ready that returned while the converter switched left the trip W + 0.5
+       steps off.
+     - The wait for ready is bounded. While waiting the pins carry the fuses and centre is low, and the first
+       count is applied only after the wake time. A search that times out ends with saturated and done, a check
+       with check_fail and done.
+     - logic bench (bounded wait cases)
+   * - W5
+     - moderate
+     - The detector had no hysteresis, so noise near the threshold gave a burst of wakes, each repeating W1. Just
+       above the threshold the trip moved only 0.02 to 0.09 mV but the 10 mV delay was 36 to 95 ns.
+     - Hysteresis on the bench-current threshold. The datasheet states that ready certifies bias, not the delay
+       row, and gives the delay against the bench current.
+     - rows bias_hysteresis and ready_edges; datasheet
+   * - W6
+     - minor
+     - A check within W of count 0 or 63 tests one side only, so an out stuck on that side passes. A start edge
+       in the field replaces the fuses' code with a search on the switching input. The datasheet said that a
+       search's result holds until reset, but a check returns code to the fuses.
+     - The datasheet lists the one-sided counts with the model's coverage, tells the integrator to hold start
+       low in the field, and describes the check as returning code to the fuses.
+     - datasheet; trim procedure; the check window table
+   * - W7
+     - minor
+     - The README's results table held an older run (residual 0.323 mV against 0.151 mV).
+     - Refreshed from one clean-clone run.
+     - README
+   * - W8
+     - major
+     - CI took 21.8 minutes and 7,675 CPU-seconds on 8 cores, about 64 minutes on 2 cores. The trip search that
+       seven decks include took 26.5 s of each run.
+     - The trip search now narrows in three sweeps and gives the same trip to 0.01 uV at the four corners in
+       about half the time. The rest of the repair is a later change.
+     - CPU time of .ci/run, printed at its end
+   * - W9
+     - blocker
+     - With ready held low after en, a trip replica switched by ready stayed near 0 V, so the high clamp held pre
+       below the trip it has once running, and out fell for 20 to 36 ns at release.
+     - The trip and clamp replicas are switched by en and the undelayed detector. Only the stage-2 input switch
+       and the output gate wait for ready.
+     - rows wake_enable_above and wake_bias_above at every corner
+   * - W10
+     - major
+     - A preset of pre to vdd while ready is low also acts with en low, where the high clamp's sense device then
+       draws 7 to 34 uA, and pre released from vdd undershoots the trip at ss_cold.
+     - No preset. pre settles during the delay.
+     - off_current row; wake rows
+   * - W11
+     - blocker
+     - A dip of vdd to 0.6 V for 2 us with the bench current on sent out low for 1.4 to 1.9 us at tt and
+       ss_cold, and a dip to 0.5 V did so at every corner, while ready stayed high. During a 10 us ramp from 0,
+       out was low between 0.46 and 0.68 V of supply.
+     - A supply term in the detector with a threshold near 0.85 V, so that any dip restarts the wake.
+     - row wake_supply_above (power-up ramp and dips to 0.6 V and 0.5 V) at every corner; power_up_decision
+   * - W12
+     - major
+     - The delay follows the bench current, so it is longest at ss_cold and shortest at ff_hot, while the
+       settling it covers spreads much less. Each bound is easiest at one end.
+     - The delay is at least twice the local settling at ff_hot, and the detector, the delay and the first
+       decision stay within 5 us at ss_cold.
+     - wake rows at every corner; datasheet
+   * - W13
+     - minor
+     - Noise sized to the bench source's 100 MOhm is tiny against the hysteresis, so a bench without ripple
+       would show one ready edge even with no hysteresis.
+     - The hysteresis is a row from DC sweeps both ways, and the slow ramp carries a 1 MHz ripple of 20 % of
+       the threshold.
+     - rows bias_hysteresis and ready_edges

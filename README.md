@@ -13,20 +13,23 @@ temperature with i0 while gm1 stays nearly constant (0.23 mV at -40 C and 0.46 m
 at tt, from the model records).
 
 ```
-           ibias (PTAT, 2 uA at 27 C)
-               |
-          +---------+ vbp vbpc vbnc vbn idac
-          | rt_bias |------------------------------+
-          +---------+                              |
-                      rt_core (drawn)              |
-  inp --+-------------------------------------+    |
-  inn --|-> rt_preamp (hv PMOS pair, folded -> pre --> rt_stage2 (pre clamps, -> out -> sg13g2_buf_1
-        |   cascode, PMOS mirror)             |    |   PMOS CS, NMOS load,
-        |        foldp   foldn                |    |   inverter)
-        |   rt_trimdac (fixed folding sources,|<---+
-        |   64 units, steering switches)      |
-        +-------------------------------------+
-              trim5..trim0 (two's complement, from fuses)
+            ibias (PTAT, 2 uA at 27 C)    en
+                |                          |
+          +------------------------------------+  vbp vbpc vbnc vbn idac
+          | rt_bias (mirrors, bias-good        |-----------------------------+
+          | detector, supply term, wake delay) |---------------+-----------------> ready
+          +------------------------------------+  ready, good  |             |
+                                                               v             |
+          +-------------------------------------+    +-------------------+   |
+  inp --->| rt_preamp (hv PMOS pair, folded     |    | rt_stage2 (pre    |   |
+  inn --->| cascode, PMOS mirror)          pre  |--->| clamps, PMOS CS,  |-------> out -> sg13g2_buf_1
+          |        foldp   foldn                |    | inverter, out     |   |
+          | rt_trimdac (fixed folding sources,  |    | high while ready  |   |
+          | 64 units, centring unit, switches)  |    | is low)           |   |
+          | rt_core (drawn)                     |    +-------------------+   |
+          +-------------------------------------+<---------------------------+
+               ^ trim5..trim0 (two's complement, from the fuses through rt_trimctl)
+               ^ centre (from rt_trimctl, high during a search or a check)
 ```
 
 rt_core, which holds every device whose mismatch or parasitics reach the offset, is drawn by layout/rt_core.py
