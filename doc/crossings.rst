@@ -99,3 +99,164 @@ ss_hot the stage-2 trip sits 0.315 V above the folding node, against the plan's 
 The DAC reference misses the plan's 4 UT at ff and 125 C: 3.44 UT at 1.05 V, 3.45 UT at ff_hot and 3.14 UT
 with wcs passives, where the unit current runs 12 % above idac/64. The step still meets its window there
 (design notes, item 1). No crossing missed a row, so none was added to signoff/rintrim.toml.
+
+Modes and wake at the further crossings
+---------------------------------------
+
+The crossings below were run once on commit fd952e5, after the wake delay, the supply term and the detector's
+hysteresis were added, with ``make crossings CROSSING_JOBS=3`` limited to these ten crossings, nominal devices
+and the extracted core. The supply current is the vdd current with out low and high, and the lowest out is the
+least of the wake bench's events with the input 10 mV above the trip. A cell that reads failed is a
+bench whose transient stopped with a time step too small at the ibias pin, and it is listed in signoff/pending.
+At tt, -40 C, 1.32 V the clamp bench's trip search returned -18.8 mV against a 20 uV sweep centred on -0.05 mV,
+so its lower clamp margin of 11.3 mV there is not a reading. The supply current exceeds 80 uA at ss, 125 C with
+bcs passives and 2.2 uA and at fs and sf at 125 C, where the specification's supply row, which holds at typical
+only, does not apply. The trim step at ss_cold with 2.2 uA lies outside the tt window but inside the 0.20 to 0.55 mV of every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Delay (ns)
+     - Step (mV)
+     - Smaller range (mV)
+     - Clamp margin (mV)
+     - Supply (uA)
+     - Off current (%)
+     - Threshold, rising (uA)
+     - Threshold, falling (uA)
+     - Hysteresis (%)
+     - ready edges
+     - Lowest out above the trip (%)
+     - First decision after en (us)
+   * - ``fs_cold``
+     - 8.27 to 11.9
+     - 0.241 to 0.246
+     - 7.57 to 7.82
+     - 88.4 to 107
+     - 44.9 to 47.9
+     - 0.0022
+     - 0.388
+     - 0.304
+     - 27.5
+     - failed
+     - 99
+     - 2.04
+   * - ``fs_hot``
+     - 11.2
+     - 0.467 to 0.48
+     - 14.8 to 15.3
+     - 138 to 141
+     - 80.3 to 82
+     - 0.17
+     - 0.213
+     - 0.166
+     - 28.7
+     - 1
+     - 99.6
+     - 1.23
+   * - ``sf_cold``
+     - 8.36 to 11.1
+     - 0.232 to 0.238
+     - 7.33 to 7.56
+     - 87.6 to 101
+     - 44.7 to 47.8
+     - 0.0022
+     - 0.446
+     - 0.356
+     - 25.3
+     - 1
+     - 95.5
+     - 2.26
+   * - ``sf_hot``
+     - 11.1 to 11.8
+     - 0.446 to 0.461
+     - 14.2 to 14.7
+     - 135 to 140
+     - 79.8 to 81.4
+     - 0.23
+     - 0.255
+     - 0.207
+     - 23
+     - 1
+     - 99.7
+     - 1.38
+   * - ``ff_hot --at temp=-40 --at vdd=1.05``
+     - 7.29 to 9.68
+     - 0.24 to 0.244
+     - 7.52 to 7.77
+     - 86.7 to 99.7
+     - 50 to 53.4
+     - 0.0045
+     - 0.486
+     - 0.39
+     - 24.5
+     - failed
+     - 99.6
+     - 1.77
+   * - ``tt --at temp=-40 --at vdd=1.32``
+     - failed
+     - 0.236 to 0.239
+     - 7.36 to 7.6
+     - 11.3 to 174
+     - 46 to 49.1
+     - 0.0041
+     - 0.757
+     - 0.605
+     - 25.1
+     - failed
+     - failed
+     - 2.53
+   * - ``ss_hot_bcs``
+     - 11 to 11.1
+     - 0.458 to 0.477
+     - 14.7 to 15.2
+     - 136 to 147
+     - 86.5 to 88.4
+     - 0.048
+     - 0.204
+     - 0.158
+     - 29.4
+     - 1
+     - 99.6
+     - 1.15
+   * - ``ff_hot_wcs``
+     - 11.7 to 12.4
+     - 0.471 to 0.477
+     - 14.7 to 15.1
+     - 126 to 140
+     - 75 to 76.3
+     - 0.76
+     - 0.44
+     - 0.373
+     - 17.9
+     - 1
+     - 99.7
+     - 1.77
+   * - ``ss_cold_high``
+     - 8.8 to 12.1
+     - 0.242 to 0.249
+     - 7.68 to 7.93
+     - 101 to 114
+     - 48.4 to 51.5
+     - 0.00098
+     - 0.348
+     - 0.272
+     - 27.5
+     - 1
+     - 97.2
+     - 2.16
+   * - ``ff_hot_low``
+     - 11.5 to 12.1
+     - 0.471 to 0.477
+     - 14.7 to 15.1
+     - 124 to 137
+     - 75 to 76.3
+     - 0.76
+     - 0.44
+     - 0.373
+     - 17.9
+     - 1
+     - 99.6
+     - 1.5

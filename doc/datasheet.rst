@@ -80,7 +80,8 @@ Pins
        and 10 fF of wire.
    * - ready
      - output
-     - CMOS, high while en is high and the bench current is present. It drives one sg13g2_buf_1.
+     - CMOS, high a wake delay after en is high, the bench current is above the detector's threshold and vdd
+       is above the supply threshold, and low at once when any of them fails. It drives one sg13g2_buf_1.
 
 Operating conditions
 --------------------
@@ -209,13 +210,32 @@ Enable and the safe state
 en low pulls the ibias pin to vss, which stops every mirror from the pin, and holds vbn and vbnc at vss and vbp
 and vbpc at vdd. ready falls, and the output gate of rt_stage2 drives out high. In a DCM buck, out high opens
 the low side, so no reverse current builds while the comparator is off. A bias-good detector in rt_bias compares
-a cascoded copy of the bench current with a fixed PMOS source, with no loop and no self-bias, and holds ready
-low while the bench current is below its threshold. The safe state therefore also holds when the bench current
-is missing. Nothing of the detector or the output gate touches pre or the folding nodes, and the offset moved
-by 3.0 uV at every code (codes bench at tt, nominal devices, schematic).
+a cascoded copy of the bench current with a fixed PMOS source, with no loop and no self-bias, and a supply term
+compares an hv NMOS whose gate is on vdd with a mirrored 0.2 uA. The bias-good level is high while en is high,
+the bench current is above the detector's threshold and vdd is above the supply threshold. The safe state
+therefore also holds when the bench current is missing or the supply dips. Nothing of the detector, the wake
+delay or the output gate touches pre or the folding nodes. The trip at every code moved by at most 0.08 uV when
+the wake delay, the supply term and the hysteresis were added (codes bench at tt, nominal devices, extracted
+core, before and after the change).
 
 With en low the bench current still flows into the ibias pin and on to vss, so the integrator should gate the
 bench source with en.
+
+Wake
+~~~~
+
+ready rises a wake delay after the bias-good level, and falls with it at once. One PMOS unit of about 0.2 uA
+charges a cap_cmim of 18 um by 18 um (324 um^2, 0.49 pF) to an inverter's threshold, and a switch empties the
+capacitor whenever the bias-good level falls. The delay follows the bench current, so it is longest at ss_cold
+and shortest at ff_hot. While ready is low, only the stage-2 input switch and the output gate wait. The trip and
+clamp replicas of rt_stage2 run from the bias-good level, so pre is held at its running level and every bias
+settles during the delay, and out is correct from the moment ready rises. pre is not preset.
+
+The bench-current threshold has hysteresis. A second fixed source of about a quarter of the first is switched in
+while the detector reads no bias, so the rising threshold lies 17 to 28 % above the falling one. A slow bench
+current with ripple near the threshold therefore gives one clean ready edge. The supply threshold lies at 0.76 to
+0.80 V over corners and crossings, between the 0.7 V at which every corner still decides correctly and the
+1.05 V bottom of the supply range, so any dip below it restarts the wake.
 
 .. list-table::
    :header-rows: 1
@@ -225,57 +245,148 @@ bench source with en.
      - ss_cold
      - ss_hot
      - ff_hot
-   * - Detector threshold (uA into ibias)
-     - 0.362
+   * - Detector threshold, rising (uA into ibias)
+     - 0.458
+     - 0.348
+     - 0.200
+     - 0.439
+   * - Detector threshold, falling (uA)
+     - 0.366
      - 0.272
-     - 0.157
-     - 0.340
-   * - vdd current with en low (uA)
-     - 0.0056
-     - 0.00018
-     - 0.041
-     - 0.546
-   * - ibias pin current with en low (uA)
-     - 2.00
-     - 1.40
-     - 2.39
-     - 2.92
-   * - en falling to out high (ns)
-     - 0.40
-     - 0.72
-     - 0.71
-     - 0.29
-   * - Bench current removed to out high (us)
-     - 0.34
-     - 0.37
-     - 0.47
-     - 0.27
+     - 0.162
+     - 0.375
+   * - Hysteresis (%)
+     - 25.1
+     - 27.7
+     - 23.5
+     - 17.1
+   * - Ready edges on the rippled ramp
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Supply threshold (V)
+     - 0.776
+     - 0.787
+     - 0.790
+     - 0.773
+   * - Wake delay, bias good to ready (us)
+     - 1.58
+     - 2.18
+     - 1.41
+     - 1.14
+   * - vbnc settled to 10 mV after en (us)
+     - 0.44
+     - 0.62
+     - 0.55
+     - 0.51
    * - en rising to the first correct decision (us)
-     - 0.22
-     - 0.56
-     - 0.12
-     - 0.08
+     - 1.85
+     - 2.61
+     - 1.58
+     - 1.26
    * - Bench current returned to the first correct decision (us)
-     - 0.18
-     - 0.20
-     - 0.12
-     - 0.08
+     - 1.80
+     - 2.39
+     - 1.57
+     - 1.27
+   * - Lowest out after en rises or pulses low, input above the trip (% of vdd)
+     - 99.6
+     - 99.7
+     - 99.7
+     - 99.6
+   * - Lowest out after the bench current returns (% of vdd)
+     - 99.99
+     - 99.99
+     - 99.99
+     - 99.99
+   * - Lowest out on the power-up ramp and in dips to 0.6 V and 0.5 V (% of vdd)
+     - 99.6
+     - 95.7
+     - 99.6
+     - 99.8
+   * - en falling to out high (ns)
+     - 0.55
+     - 0.99
+     - 0.97
+     - 0.39
+   * - Bench current removed to out high (us)
+     - 0.33
+     - 0.36
+     - 0.46
+     - 0.25
+   * - vdd current with en low, of the running current (%)
+     - 0.011
+     - 0.0012
+     - 0.059
+     - 0.63
 
-These figures come from ``signoff sim --schematic`` runs of the enable, bias_loss and bias_good benches at each
-corner. The threshold stays below 0.64 uA at the crossings run (ff, -40 C, 1.32 V), a factor of 2.2 below the
-lowest bench current in range (1.4 uA at -40 C). With the input held at -0.3 V or at vdd and then stepped to
-10 mV past the trip, out is correct after 5.6 to 12.7 ns. When vdd is ramped from 0 in 10 us, out is correct
-4.3 us or more before vdd reaches 1.05 V.
+The rows of this table that have a limit come from ``signoff run signoff/rintrim.toml`` in ``.ci/run`` on a clean
+clone of commit fd952e5 (schematic rt_bias and rt_stage2, extracted core, nominal devices). The supply threshold,
+the wake delay and the settling come from DC sweeps and scratch decks run by hand at each corner while the wake
+was designed.
+
+Above, the wake delay is the time from the bias-good level to ready, and the settling is that of vbnc to within
+10 mV of its running level after en rises (scratch decks run by hand at each corner with nominal devices). The
+delay is at least twice that settling at ff_hot, the corner where it is shortest against the settling. The
+lowest out is taken with the input 10 mV above the trip, where out must stay high, from each event to 8 us after
+it. On the 10 us power-up ramp it is taken from vdd = 0.46 V, because below that no device of the output gate
+conducts at ss_cold and out lags the ramp (out is above 90 % of vdd from 0.447 V there). The first correct
+decision is the time after which out stays below 10 % of vdd with the input 10 mV below the trip. The dips have
+100 ns edges and last 2 us.
+
+ready certifies that bias and supply are present, not that the delay row holds. Just above the threshold the
+comparator decides correctly and its trip moves by less than 0.1 mV, but it is slower, as the table below
+gives (delay bench, nominal devices, schematic, the bench current at 27 C scaled with the corner's
+temperature). The bench current must therefore be within its range for the delay row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench current, share of the corner's nominal
+     - tt (ns)
+     - ss_cold (ns)
+     - ff_hot (ns)
+   * - 30 % (0.60, 0.42 and 0.88 uA)
+     - 19.8 to 28.0
+     - no operating point
+     - 20.0 to 23.7
+   * - 40 % (0.80, 0.56 and 1.17 uA)
+     - 15.9 to 21.9
+     - 19.2 to 30.7
+     - 16.9 to 19.4
+   * - 60 %
+     - 12.0 to 15.7
+     - 14.1 to 21.6
+     - 13.5 to 14.7
+   * - 80 %
+     - 9.9 to 12.6
+     - 11.4 to 17.0
+     - 11.6 to 12.3
+   * - 100 % (2.00, 1.40 and 2.92 uA)
+     - 8.6 to 10.7
+     - 9.9 to 14.2
+     - 10.4 to 10.7
+
+The delays are for a 10 mV overdrive, both edges, from ``signoff sim signoff/rintrim.toml delay --at iptat=...``
+at each corner, on the extracted core with rt_bias and rt_stage2 schematic. The 30 % point at tt and the 40 %
+point at ss_cold were run with the simulator option of design notes, item 28, the rest before it. At 30 % of the
+ss_cold current, just above the rising threshold, ngspice found no operating point.
 
 Power-up self-test
 ~~~~~~~~~~~~~~~~~~
 
-The fuses feed rt_trimctl's fuse[5:0] and fuse_parity. After reset the code on the trim pins equals the fuses
-through logic alone, and fuse_error shows a parity failure, both with no clock, so every single fuse-bit error is
-found at any temperature. A rising edge of check rechecks the code on the comparator, with both inputs at 0 V,
+The fuses feed rt_trimctl's fuse[5:0] and fuse_parity, and the parity over the seven bits is odd. After reset
+the code on the trim pins equals the fuses through logic alone, and fuse_error shows a parity failure, both with
+no clock, so every single fuse-bit error is found at any temperature. A part whose fuses are all intact reads
+code 0 with fuse_error high, so it cannot pass for a part trimmed to code 0, which blows its parity fuse. A rising edge of check rechecks the code on the comparator, with both inputs at 0 V,
 by two majority-of-three decisions with centre high at the window's edges F - W and F + W + 1, where W = 3 +
-floor(3 |c| / 8) counts. The window follows the drift, which grows with the code. Every run waits for ready to
-be high for 10 cycles, 5 us at 2 MHz, the controller's fastest clock.
+floor(3 |c| / 8) counts. The window follows the drift, which grows with the code. When done rises, code returns
+to the fuses, so a check never leaves anything but the fuses on the trim pins. Every run waits for ready to be
+high for 10 cycles, 5 us at 2 MHz, the controller's fastest clock, with the fuses on the pins and centre low. The
+wait is bounded at 64 cycles from the start or check edge (32 us at 2 MHz, above the macro's longest wake of
+2.6 us). A search that times out ends with saturated and done, and a check with check_fail and done, so a
+missing bias fails the check.
 
 In the model's population of 100,000 parts trimmed at 27 C, no good part fails the check at -40, 27 or 125 C,
 with a least margin of 1.46 steps. The check finds a missing bias, an output stuck either way and an open
@@ -284,8 +395,44 @@ to 26 %. It hardly finds an open segment of 4 units or fewer or a doubled DAC re
 less than the window. A fixed window of 8 counts also fails no good part, but finds an offset moved by 6 steps
 in only 2 to 5 % of parts. The table Check window from the model gives every window considered. On transistors,
 the worst of the drift bench's 30 samples drifts 3.10 steps at -40 C at code -9, where W is 6. The check has run
-in the logic bench and the model. It has not yet run on transistors in the co-simulation, which is listed in
-signoff/pending.
+in the logic bench and the model, and on transistors in the co-simulation (table below).
+
+A fuse count within W of count 0 or 63 is checked on one side only: counts 0 to 10 (codes -32 to -22) by the
+decision at F + W + 1 alone, and counts 53 to 63 (codes 21 to 31) by the decision at F - W alone. An out stuck
+on the tested side passes at those counts. None of the model's 100,000 trimmed parts lies there (their counts
+span 15 to 51), so the loss of coverage concerns only parts far out in the offset distribution.
+
+start must be held low in the field. A start edge after the fuses are blown replaces the fuses' code with a
+search on whatever the inputs carry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Co-simulated check
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code found by the search, its window W, trip at that code
+     - 0, 3, -0.086 mV
+     - 0, 3, -0.091 mV
+     - -1, 3, +0.198 mV
+   * - That code blown with its parity, after reset
+     - passes
+     - passes
+     - passes
+   * - Code W + 2 counts above, its W, trip there
+     - 7, 5, -2.34 mV, fails
+     - 7, 5, -1.75 mV, fails
+     - 5, 4, -2.69 mV, fails
+   * - Code W + 2 counts below, its W, trip there
+     - -7, 5, +2.16 mV, fails
+     - -7, 5, +1.56 mV, fails
+     - -9, 6, +4.06 mV, fails
+
+The co-simulation runs rt_trimctl in Verilator through d_cosim against the whole macro with nominal devices, with
+ready taken from the macro's own pin (rows check_cosim_pass, check_cosim_above and check_cosim_below, the clean-clone
+run of fd952e5). The trip at each code is read from a 1 mV/us ramp after the check.
+
 
 Trim controller
 ---------------

@@ -39,32 +39,32 @@ netlist extracted from the drawn layout (capacitance only).
 ## Results
 
 The figures below come from `signoff run signoff/rintrim.toml` inside `.ci/run` on a clean clone of commit
-4d49303 on 2026-12-23 (signoff 1.6c), in which rt_core is extracted and rt_bias, rt_stage2 and the standard cells
-are schematic. That run ends SIGNOFF PASS, with every row of the specification measured at its corners and the
-three planted faults of the configuration caught. The datasheet (doc/datasheet.rst) has every row at every
-corner.
+fd952e5 on 2026-12-23, in which rt_core is extracted and rt_bias, rt_stage2 and the standard cells are
+schematic. That run ends SIGNOFF PASS on its 41 rows with its 8 planted faults caught, and
+`signoff run signoff/rt_core.toml` ends SIGNOFF PASS as well. The datasheet (doc/datasheet.rst) has every row at
+every corner (doc/results.rst, generated from the same run).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Residual offset after trim, 30 samples | 0.5 mV or less | 0.323 mV | | | |
+| Residual offset after trim, 30 samples | 0.5 mV or less | 0.195 mV | | | |
 | Samples trimmed to 0.6 mV or less, of 30 | at least 29 | | 30 | | |
-| Drift from 27 C to -40 C and 125 C, worst of 30 samples | 3.0 mV or less (stretch 1.5) | 1.65 mV | | | |
-| Trim step, nominal devices | 0.28 to 0.40 mV at tt, 0.20 to 0.55 mV | 0.314 to 0.319 mV | 0.229 to 0.235 mV | 0.438 to 0.453 mV | 0.474 to 0.480 mV |
-| Trim range, smaller side | 6 mV or more | 9.83 mV | 7.24 mV | 14.0 mV | 14.8 mV |
-| Smallest step, 30 samples (monotonic) | above 0 | 0.116 mV | | | |
-| Untrimmed offset sigma, 30 samples | reported | 1.44 mV | | | |
-| Delay, 10 mV overdrive, both edges | 30 ns or less (stretch 15) | 8.5 to 10.7 ns | 9.8 to 14.2 ns | 12.5 to 12.8 ns | 10.4 to 10.7 ns |
-| Supply current, out low and high | 80 uA or less | 58.9 and 61.6 uA | | | |
-| Input-referred noise, 10 kHz to 10 MHz | reported | 94.3 uV rms | 88.4 uV rms | 121 uV rms | 107 uV rms |
-| Trip on a 5 mV/ms ramp, trimmed by the bench's search (main function) | within 0.5 mV | 0.233 mV | | | |
-| Trip on a 5 mV/ms ramp, trimmed by the co-simulated rt_trimctl | within 0.6 mV | 0.233 mV | 0.150 mV | 0.280 mV | 0.194 mV |
-| Model against transistors at every code | 0.1 mV or less | 0.026 mV | | | |
-| Model trim yield, 100,000 parts with decision noise | reported | 99.98 % | | | |
+| Drift from 27 C to -40 C and 125 C, worst of 30 samples | 3.0 mV or less (stretch 1.5) | 1.77 mV | | | |
+| Trim step, nominal devices | 0.28 to 0.40 mV at tt, 0.20 to 0.55 mV | 0.318 to 0.324 mV | 0.233 to 0.239 mV | 0.444 to 0.460 mV | 0.480 to 0.487 mV |
+| Trim range, smaller side | 6 mV or more | 9.99 mV | 7.35 mV | 14.2 mV | 15.0 mV |
+| Smallest step, 30 samples (monotonic) | above 0 | 0.138 mV | | | |
+| Untrimmed offset sigma, 30 samples | reported | 1.62 mV | | | |
+| Delay, 10 mV overdrive, both edges | 30 ns or less (stretch 15) | 8.6 to 10.7 ns | 9.9 to 14.2 ns | 12.6 to 12.8 ns | 10.4 to 10.7 ns |
+| Supply current, out low and high | 80 uA or less | 59.6 and 62.3 uA | | | |
+| Input-referred noise, 10 kHz to 10 MHz | reported | 94.4 uV rms | 88.4 uV rms | 121 uV rms | 107 uV rms |
+| Trip on a 5 mV/ms ramp, trimmed by the co-simulated rt_trimctl | within 0.5 mV at tt, 0.6 mV | -0.083 mV | -0.081 mV | -0.167 mV | 0.197 mV |
+| Model against transistors at every code | 0.1 mV or less | 0.027 mV | | | |
+| Model trim yield, 100,000 parts with decision noise | reported | 100 % | | | |
 | Controller bench failures and unknown outputs after reset | 0 | 0 and 0 | | | |
-| Controller flow: violations, and worst setup and hold slack | 0, and 0 ns or more | 0, 6.87 ns and 0.175 ns | | | |
-| Clamp margin to the stage-2 trip after a 300 mV step | 40 mV or more | 104 mV | 92 mV | 139 mV | 128 mV |
-| Clamp ripple 300 ns into the clamped interval | 1 mV or less | 0.14 mV | 0.10 mV | 0.18 mV | 0.18 mV |
+| Controller flow: violations, and worst setup and hold slack | 0, and 0 ns or more | 0, 6.02 ns and 0.181 ns | | | |
+| Clamp margin to the stage-2 trip after a 300 mV step | 40 mV or more | 104 mV | 92.8 mV | 138 mV | 128 mV |
+| Clamp ripple 300 ns into the clamped interval | 1 mV or less | 0.14 mV | 0.11 mV | 0.18 mV | 0.18 mV |
 
+The samples are not those of earlier runs, because the wake's new devices moved every mismatch draw.
 The corners are tt (27 C, 1.2 V, 2.0 uA), ss_cold (ss, -40 C, 1.05 V, 1.8 uA at 27 C), ss_hot (ss, 125 C, 1.05 V,
 1.8 uA at 27 C) and ff_hot (ff, 125 C, 1.32 V, 2.2 uA at 27 C), with the bench current scaled by absolute
 temperature. The delay stretch row of 15 ns is met at every corner. The drift stretch row of 1.5 mV is missed
@@ -80,33 +80,40 @@ The figure is drawn by `doc/figures/plot_codes.py` from the codes bench's tables
 ### Modes
 
 The search runs with the centring unit on, which raises the offset by half a step, so the residual in operation is
-centred on zero. en low, or a missing bench current, holds ready low and out high, which opens the low side of
-the converter. rt_trimctl takes the fuses with a parity fuse, puts them on the trim pins after reset with no
-clock, flags a parity error, and on a rising edge of check rechecks the fuse code on the comparator within a
-window that grows with the code. The residual and worst-case figures below come from `signoff run
-signoff/rintrim.toml` in `.ci/run` on a clean clone of commit 7516a07 (extracted core, rt_bias and rt_stage2
-schematic), which ends SIGNOFF PASS on its 32 rows. The figures at each corner come from `signoff sim` runs
-made while the modes were built, on the schematic. The datasheet gives them at every corner.
+centred on zero. en low, a missing bench current or a supply below about 0.78 V holds ready low and out high,
+which opens the low side of the converter. ready rises a wake delay after all three are good (a bias current into
+a 324 um^2 cap_cmim), so every bias and pre have settled when out is released, and out stays high through the
+wake with the input above the trip. rt_trimctl takes the fuses with a parity fuse (odd parity over seven bits),
+puts them on the trim pins after reset with no clock, flags a parity error, and on a rising edge of check
+rechecks the fuse code on the comparator within a window that grows with the code. Its wait for ready is bounded
+at 64 cycles. The figures below come from the same clean-clone run of fd952e5, nominal devices except the trim
+rows, and the datasheet gives them with the wake's design figures.
 
 | Figure | Limit (the project's own) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Centred residual, worst of 30 samples | 0.27 mV or less at tt | 0.151 mV | 0.170 mV | | |
-| Centring shift at code 0, in steps | | 0.499 | 0.500 | 0.499 | 0.473 |
+| Centred residual, worst of 30 samples | 0.27 mV or less at tt | 0.195 mV | 0.121 mV | | |
 | out high and ready low, en low and no bench current | at every corner | met | met | met | met |
-| en falling to out high | 1 us or less | 0.40 ns | 0.72 ns | 0.71 ns | 0.29 ns |
-| Bench current removed to out high | 1 us or less | 0.34 us | 0.37 us | 0.47 us | 0.27 us |
-| en rising to the first correct decision (worst 0.59 us in the clean-clone run) | 5 us or less | 0.22 us | 0.56 us | 0.12 us | 0.08 us |
-| Bench current returned to the first correct decision | 5 us or less | 0.18 us | 0.20 us | 0.12 us | 0.08 us |
-| vdd current with en low, of the running current | 1 % or less | 0.0095 % | 0.0005 % | 0.057 % | 0.61 % |
+| Lowest out with the input 10 mV above the trip, after en rises or pulses low | 90 % of vdd or more | 99.6 % | 99.7 % | 99.7 % | 99.6 % |
+| Lowest out with the input above the trip, after the bench current returns in 10 ns or over 20 us | 90 % of vdd or more | 99.99 % | 99.99 % | 99.99 % | 99.99 % |
+| Lowest out with the input above the trip, on a 10 us power-up ramp and in dips to 0.6 V and 0.5 V | 90 % of vdd or more | 99.6 % | 95.7 % | 99.6 % | 99.8 % |
+| en rising to the first correct decision | 5 us or less | 1.85 us | 2.61 us | 1.58 us | 1.26 us |
+| Bench current returned to the first correct decision | 5 us or less | 1.80 us | 2.39 us | 1.57 us | 1.27 us |
+| en falling to out high | 1 us or less | 0.55 ns | 0.99 ns | 0.97 ns | 0.39 ns |
+| Bench current removed to out high | 1 us or less | 0.33 us | 0.36 us | 0.46 us | 0.25 us |
+| vdd current with en low, of the running current | 1 % or less | 0.011 % | 0.0012 % | 0.059 % | 0.63 % |
 | ibias pin current with en low | printed | 2.00 uA | 1.40 uA | 2.39 uA | 2.92 uA |
-| Detector threshold | 0.05 to 0.7 uA | 0.362 uA | 0.272 uA | 0.157 uA | 0.340 uA |
-| Delay after the input is held at -0.3 V and at vdd (7.2 to 15.0 ns extracted in the clean-clone run) | 30 ns or less | 7.9 and 5.6 ns | 12.7 and 8.1 ns | 9.0 and 8.4 ns | 8.5 and 9.3 ns |
+| Detector threshold, rising and falling | 0.05 to 0.7 uA | 0.458 and 0.366 uA | 0.348 and 0.272 uA | 0.200 and 0.162 uA | 0.439 and 0.375 uA |
+| Detector hysteresis | 15 to 35 % | 25.1 % | 27.7 % | 23.5 % | 17.1 % |
+| ready edges on a rippled bench-current ramp | exactly 1 | 1 | 1 | 1 | 1 |
+| Delay after the input is held at -0.3 V and at vdd | 30 ns or less | 7.2 to 9.4 ns | 10.3 to 15.0 ns | 11.3 to 11.4 ns | 10.4 to 11.3 ns |
 | Power-up, out correct as vdd reaches 1.05 V | at every corner | met | met | met | met |
+| Co-simulated check: the found code passes, codes W + 2 away fail | at tt, ss_cold, ff_hot | met | met | | met |
 
 The model gives 6 parts in 100,000 above 0.4 mV with the centred search, so the binary segments were kept. The
 check's window, W = 3 + floor(3 |c| / 8) counts, fails no good part of the model's population at -40, 27 or 125 C.
-The co-simulated check on transistors, the new crossings and the drawing of the rest of the macro are not done
-yet and are listed in signoff/pending.
+The drawing of the rest of the macro is not done yet. It is listed in signoff/pending with the other open items:
+the drift stretch row, a crossing where the trip search fails (tt, -40 C, 1.32 V) and CI's CPU time, which at
+9,549 CPU-seconds is above its budget of 8,000.
 
 ### Drawn core
 
@@ -126,8 +133,8 @@ writes.
 `make record` runs trim at tt and ss_cold and codes at tt on 300 mismatch samples each, outside CI. Its result is
 in doc/mismatch_record.rst, and it was run before the load mirror change. `make model-records` gives the model's
 linearity over 300 parts and drift over 100,000 trimmed parts of the present design (doc/model_records.rst).
-`make crossings` runs the delay, codes, clamp, op and gm1 benches at the crossings of the supply, temperature and
-process ranges, and doc/crossings.rst holds its table.
+`make crossings` runs the delay, codes, clamp, supply, op and gm1 benches and the enable, detector and wake
+benches at the crossings of the supply, temperature and process ranges, and doc/crossings.rst holds its tables.
 
 ### Trim
 
