@@ -111,24 +111,16 @@ def test_case_lists_are_not_interchangeable():
         parse(text("logic_search_clean.txt"), CHECK_CASES)
 
 
-def test_missing_check_length_fails(monkeypatch, capsys):
+@pytest.mark.parametrize("line, says", [("measure check_cycles 24\n", "check length"),
+                                         ("measure wait_cycles 64\n", "wait bound")])
+def test_missing_check_measure_fails(monkeypatch, capsys, line, says):
     outputs = {"tb_search": text("logic_search_clean.txt"),
-               "tb_check": text("logic_check_clean.txt").replace("measure check_cycles 24\n", ""),
+               "tb_check": text("logic_check_clean.txt").replace(line, ""),
                "tb_reset": text("logic_reset_clean.txt")}
     monkeypatch.setattr(logic, "simulate", lambda top, folder: outputs[top])
     with pytest.raises(SystemExit) as stop:
         logic.main()
-    assert "check length" in str(stop.value)
-
-
-def test_missing_wait_bound_fails(monkeypatch, capsys):
-    outputs = {"tb_search": text("logic_search_clean.txt"),
-               "tb_check": text("logic_check_clean.txt").replace("measure wait_cycles 64\n", ""),
-               "tb_reset": text("logic_reset_clean.txt")}
-    monkeypatch.setattr(logic, "simulate", lambda top, folder: outputs[top])
-    with pytest.raises(SystemExit) as stop:
-        logic.main()
-    assert "wait bound" in str(stop.value)
+    assert says in str(stop.value)
 
 
 def test_bench_sums_all_three_testbenches(monkeypatch, capsys):

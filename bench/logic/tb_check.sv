@@ -236,6 +236,15 @@ module tb_check;
         endcase
     endfunction
 
+    // start and check low, ready back, and the wake time over before the next run
+    task automatic release_run;
+        @(negedge clk);
+        start = 1'b0;
+        check = 1'b0;
+        ready = 1'b1;
+        repeat (WAKE_CYCLES + 4) @(negedge clk);
+    endtask
+
     initial begin
         int count;
         int rises;
@@ -520,11 +529,7 @@ module tb_check;
                                        mode_name, late_name, code, busy, done, saturated, check_fail));
                 end
                 if (mode == 1 && late == 0) $display("measure wait_cycles %0d", run_done_edge - 2);
-                @(negedge clk);
-                start = 1'b0;
-                check = 1'b0;
-                ready = 1'b1;
-                repeat (WAKE_CYCLES + 4) @(negedge clk);
+                release_run;
             end
         end
         end_case;
@@ -555,11 +560,7 @@ module tb_check;
                 if (!passed(run_done_edge >= 0 && run_done_edge <= 3))
                     fail($sformatf("run ends %0d edges after ready fell at edge %0d", run_done_edge,
                                    loss_edge(mode == 0, k)));
-                @(negedge clk);
-                start = 1'b0;
-                check = 1'b0;
-                ready = 1'b1;
-                repeat (WAKE_CYCLES + 4) @(negedge clk);
+                release_run;
             end
         end
 
