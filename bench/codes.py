@@ -13,7 +13,8 @@ AGREEMENT = 5e-6
 PLAUSIBLE = 0.05
 NEXT_SPAN = 40e-6
 NEXT_POINTS = 40
-FRACTION = 16
+# the centring unit moves the trip by about half a step (0.16 mV), so that search starts with a narrow sweep
+NEAR = 3e-4
 
 
 def main():
@@ -35,7 +36,7 @@ def main():
     # centring unit at code 0, against the mean step
     macro.set_count(zero)
     macro.set_centre(True)
-    centred = macro.trip(guess=untrimmed)
+    centred = macro.trip(guess=untrimmed, span=NEAR)
     macro.set_centre(False)
     shift, share = centring_shift(centred, untrimmed, offsets)
     report("centre_shift_mv", shift * 1e3)
@@ -45,15 +46,16 @@ def main():
 def measured_offsets(macro, folder):
     """Trip points at all 64 codes, the trip search's point at code 0, and how many codes were searched.
 
-    The servo sweep gives every code at once. When it fails, every code is found by trip search instead.
+    The servo gives every code, one operating point a count, with pre held at its level at the trip point of
+    code 0. When it fails, every code is found by trip search instead.
     """
     zero = count_of_code(0)
     macro.set_count(zero)
     untrimmed = macro.trip()
     try:
-        offsets = macro.offsets(macro.stage2_level(), FRACTION)
+        offsets = macro.offsets(macro.trip_pre)
         if np.max(np.abs(offsets)) > PLAUSIBLE:
-            raise SpiceError(f"servo sweep reached {np.max(np.abs(offsets)) * 1e3:.4g} mV")
+            raise SpiceError(f"servo reached {np.max(np.abs(offsets)) * 1e3:.4g} mV")
         searched = 0
     except SpiceError as error:
         # the reason goes to a file, since signoff voids a run whose output carries ngspice's error text

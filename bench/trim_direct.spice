@@ -1,6 +1,6 @@
-* trim pins straight from the code sources, for sweeps of the count finer than one code
-* a buffer's gain turns every fraction of a count into a jump that ngspice solves by gmin stepping, while the
-* pins' levels at whole counts are the rails that the buffers give
+* trim pins straight from the code sources, for the codes and model benches
+* the pins' levels at whole counts are the rails that the buffers give, with no buffer for Newton's method to cross
+* when the count changes
 rdrive5 code5 trim5 1
 rdrive4 code4 trim4 1
 rdrive3 code3 trim3 1

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from rtbench.measure import (MeasureError, centred_search, centring_shift, code_of_count, count_of_code, crossing,
+                             crossing_value,
                              ramp_trips, steps, successive_approximation, trim_bits, trim_range, trip_and_lag,
                              worst_magnitude)
 
@@ -28,6 +29,28 @@ def test_crossing_refuses_garbled_input():
         crossing(x, x[:5], 0.0)
     with pytest.raises(MeasureError):
         crossing([], [], 0.0)
+
+
+def test_crossing_value_reads_the_second_vector_at_the_crossing():
+    """pre at the trip: out crosses half supply at x = 0.3, where pre = 0.75 - 0.5 x = 0.6."""
+    x = np.linspace(0, 1, 11)
+    out = 4 * (x - 0.3)
+    pre = 0.75 - 0.5 * x
+    assert crossing_value(x, out, 0.0, pre) == pytest.approx(0.6)
+    assert crossing_value(x, -out, 0.0, pre, rising=False) == pytest.approx(0.6)
+    # the first crossing counts: out rises at 0.3 and again at 0.85
+    twice = np.where(x < 0.6, out, 4 * (x - 0.85))
+    assert crossing_value(x, twice, 0.0, x) == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        crossing_value(x, -out, 0.0, pre)
+
+
+def test_crossing_value_refuses_garbled_input():
+    x = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        crossing_value(x, x - 0.5, 0.0, x[:4])
+    with pytest.raises(MeasureError):
+        crossing_value(x, x - 0.5, 0.0, np.full(11, np.inf))
 
 
 def test_code_mapping():

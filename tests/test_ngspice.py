@@ -33,6 +33,33 @@ def test_missing_vector_fails():
         spice.vector("v(nowhere)")
 
 
+def test_node_voltages_of_an_operating_point():
+    spice = Ngspice()
+    spice.circuit("* divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k")
+    spice.command("op")
+    voltages = spice.node_voltages()
+    assert set(voltages) == {"a", "b"}
+    assert voltages["b"] == pytest.approx(0.9)
+    assert voltages["a"] == pytest.approx(1.2)
+    spice.command("dc v1 0 1 0.5")
+    with pytest.raises(SpiceError):
+        spice.node_voltages()
+
+
+def test_reload_keeps_a_seeded_draw():
+    """The command benches reload their circuit with nodesets: the seed must give the same draw again."""
+    text = "* seeded draw\n.option seed=5\n.param rdraw = agauss(1k, 100, 1)\nv1 a 0 1\nr1 a b 1k\nr2 b 0 {rdraw}"
+    spice = Ngspice()
+    levels = []
+    for deck in (text, text + "\n.nodeset v(b)=0.3", text.replace("seed=5", "seed=6")):
+        spice.circuit(deck)
+        spice.command("op")
+        levels.append(spice.value("v(b)"))
+    assert levels[1] == levels[0]
+    assert levels[2] != pytest.approx(levels[0], abs=1e-6)
+    assert levels[0] != pytest.approx(0.5, abs=1e-6)
+
+
 def test_input_noise_leaves_the_source_resistor_out():
     """The noise bench's method on a known case: only the 1 MOhm shunt's noise reaches the input."""
     spice = Ngspice()

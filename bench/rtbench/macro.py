@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, centred_search, crossing, trim_bits
+from .measure import MeasureError, centred_search, crossing, crossing_value, trim_bits
 from .ngspice import Ngspice, SpiceError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -34,9 +34,10 @@ class Macro:
         if drive not in ("buffers", "direct"):
             raise ValueError(f"unknown trim drive {drive!r}")
         self.vdd = run["vdd"]
+        self.temp = run["temp"]
         self.folder = run["folder"]
         self.spice = Ngspice(log=run["folder"] / "ngspice.log")
-        self.spice.circuit("\n".join([
+        self.text = "\n".join([
             "* rintrim command bench",
             f".include {run['header']}",
             f".include {run['netlist']}",
@@ -48,17 +49,42 @@ class Macro:
             f"vramp ramp servo dc 0 {ramp}",
             "eservo servo 0 level xdut.pre 0",
             "vlevel level 0 dc 0",
-        ]))
+        ])
+        self.settings = {}
+        self.spice.circuit(self.text)
+        self.settle()
+
+    def settle(self):
+        """The circuit loaded again with nodesets at its present operating point, and the settings replayed.
+
+        Without nodesets the operating point that starts every analysis takes dynamic gmin stepping, about 700
+        Newton iterations; from nodesets near the solution it takes 5 to 30. The seed in the header starts the
+        draw again at each load, so the reloaded circuit is the same mismatch sample.
+        """
+        self.spice.command("op")
+        nodesets = [f".nodeset v({name})={value!r}" for name, value in sorted(self.spice.node_voltages().items())]
+        self.spice.command("remcirc")
+        self.spice.circuit("\n".join([self.text, *nodesets]))
+        for command in self.settings.values():
+            self.spice.command(command)
+
+    def _set(self, key, command):
+        self.settings[key] = command
+        self.spice.command(command)
 
     def set_count(self, count):
         trim_bits(count)
-        self.spice.command(f"alter vcount dc={count}")
+        self._set("count", f"alter vcount dc={count}")
 
     def set_centre(self, on):
-        self.spice.command(f"alter vcentre dc={self.vdd if on else 0.0}")
+        self._set("centre", f"alter vcentre dc={self.vdd if on else 0.0}")
 
     def set_temperature(self, temp):
-        self.spice.command(f"option temp={temp}")
+        """A new temperature, and nodesets at its operating point."""
+        self._set("temp", f"option temp={temp}")
+        if temp != self.temp:
+            self.temp = temp
+            self.settle()
 
     def output_low(self, differential=0.0):
         """One decision: out after an operating point with inp - inn held at the given level."""
@@ -67,21 +93,22 @@ class Macro:
         return self.spice.value("v(out)") < self.vdd / 2
 
     def sweep(self, low, high, step):
+        """inp - inn, out and pre over a dc sweep of the input."""
         self.spice.command(f"dc vsweep {low:.9g} {high:.9g} {step:.9g}")
         differential = self.spice.vector("v(inp)") - self.spice.vector("v(inn)")
-        return differential, self.spice.vector("v(out)")
+        return differential, self.spice.vector("v(out)"), self.spice.vector("v(xdut.pre)")
 
-    def trip(self, guess=0.0, span=0.03, points=10, widenings=3):
+    def trip(self, guess=0.0, span=0.003, points=10, widenings=3):
         """inp - inn at which out rises through vdd / 2, found by narrowing dc sweeps.
 
-        Every sweep starts from a fresh operating point, which costs more than a hundred sweep points, so a
-        close guess with a fine step is the fast case.
+        pre at that point, the stage-2 trip level, is kept in trip_pre. A sweep whose wide steps cross the
+        trip costs most, since out swings rail to rail between two points, so a close guess is the fast case.
         """
         for _ in range(widenings + 1):
             step = span / points
-            differential, out = self.sweep(guess - span, guess + span, step)
+            swept = self.sweep(guess - span, guess + span, step)
             try:
-                level = crossing(differential, out, self.vdd / 2)
+                level = crossing(*swept[:2], self.vdd / 2)
                 break
             except MeasureError:
                 span *= 4
@@ -90,7 +117,7 @@ class Macro:
         while step > FINEST_STEP:
             finer = step / 10
             try:
-                differential, out = self._narrow(level, finer)
+                swept = self._narrow(level, finer)
             except SpiceError as error:
                 # a point right at the trip can fail every stepping method; once the last sweep resolves the
                 # trip to 5 uV its level stands, and the reason goes to a file, away from the figures
@@ -100,7 +127,9 @@ class Macro:
                     notes.write(f"kept the trip at a step of {step:.3g} V: {error}\n")
                 break
             step = finer
-            level = crossing(differential, out, self.vdd / 2)
+            level = crossing(*swept[:2], self.vdd / 2)
+        differential, out, pre = swept
+        self.trip_pre = crossing_value(differential, out, self.vdd / 2, pre)
         return level
 
     def _narrow(self, level, step):
@@ -110,12 +139,6 @@ class Macro:
         except SpiceError:
             return self.sweep(level - 14.5 * step, level + 15.5 * step, step)
 
-    def stage2_level(self, coarse=0.01, fine=2e-4, span=0.01):
-        """pre at which out rises through vdd / 2, found with the servo holding pre at a swept level."""
-        with self._servo():
-            level = self._level_crossing(0.2 * self.vdd, 0.95 * self.vdd, coarse)
-            return self._level_crossing(level - span, level + span, fine)
-
     @contextmanager
     def _servo(self):
         """Servo on, and no transient fallback for an operating point.
@@ -123,37 +146,34 @@ class Macro:
         An operating point that fails inside the servo loop falls back to a transient run, which can take
         hours with the loop closed, so it is switched off and the failure is raised instead.
         """
-        self.spice.command("optran 1 1 1 0 0 0")
-        self.spice.command(f"alter eservo gain={SERVO_GAIN}")
+        self._set("optran", "optran 1 1 1 0 0 0")
+        self._set("servo", f"alter eservo gain={SERVO_GAIN}")
         try:
             yield
         finally:
-            self.spice.command("alter eservo gain=0")
-            self.spice.command(f"optran {OPTRAN_DEFAULT}")
+            self._set("servo", "alter eservo gain=0")
+            self._set("optran", f"optran {OPTRAN_DEFAULT}")
 
-    def _level_crossing(self, low, high, step):
-        self.spice.command(f"dc vlevel {low:.9g} {high:.9g} {step:.9g}")
-        return crossing(self.spice.vector("v(level)"), self.spice.vector("v(out)"), self.vdd / 2)
-
-    def offsets(self, level, fraction=1):
+    def offsets(self, level):
         """inp - inn at every count 0..63 with the servo holding pre at the stage-2 trip level.
 
-        One dc sweep of vcount replaces 64 trip searches. The servo gain keeps pre within 1/SERVO_GAIN of the
-        input offset of the level, which at 10 mV of input is 10 uV of pre and well under 1 uV of input.
-        With fraction = 16 the sweep moves the pins in sixteenths of a count, which needs the direct drive and
-        keeps ngspice close to its last solution, so that it rarely falls back to gmin stepping.
+        One operating point a count replaces 64 trip searches. The servo gain keeps pre within 1/SERVO_GAIN of
+        the input offset of the level, which at 10 mV of input is 10 uV of pre and well under 1 uV of input.
+        The circuit is settled once with the servo closed, so that the nodesets hold pre at its level; then only
+        the DAC's steering changes from count to count, and each operating point needs no gmin stepping. A dc
+        sweep of the count instead fell back to gmin stepping wherever a count switched a segment, 64 times a
+        run at ss_cold, and nodesets taken with the input at 0 V did so at every count for a sample whose
+        untrimmed offset held pre on a clamp.
         """
-        self.spice.command(f"alter vlevel dc={level:.9g}")
+        self._set("level", f"alter vlevel dc={level:.9g}")
+        differential = []
         with self._servo():
-            self.spice.command(f"dc vcount 0 63 {1 / fraction:.9g}")
-            counts = self.spice.vector("v(count)")
-            differential = self.spice.vector("v(inp)") - self.spice.vector("v(inn)")
-        if counts.shape != (63 * fraction + 1,):
-            raise MeasureError(f"the count sweep gave {counts.size} points, {63 * fraction + 1} expected")
-        whole = counts[::fraction]
-        if np.any(np.abs(whole - np.arange(64)) > 1e-6):
-            raise MeasureError("the count sweep did not give counts 0..63")
-        return differential[::fraction]
+            self.settle()
+            for count in range(64):
+                self.set_count(count)
+                self.spice.command("op")
+                differential.append(self.spice.value("v(inp)") - self.spice.value("v(inn)"))
+        return np.array(differential)
 
     def trim(self, votes=3):
         """The controller's search at the present temperature, centre high while it decides; returns the count N.

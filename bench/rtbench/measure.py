@@ -65,17 +65,24 @@ def centring_shift(centred, running, offsets):
 
 def crossing(x, y, level, rising=True):
     """First x where y crosses level in the given direction, by linear interpolation."""
+    return crossing_value(x, y, level, x, rising)
+
+
+def crossing_value(x, y, level, z, rising=True):
+    """z where y first crosses level in the given direction, interpolated on the segment of that crossing."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    if x.shape != y.shape or x.size < 2 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise MeasureError("crossing needs two finite vectors of one length")
+    z = np.asarray(z, dtype=float)
+    if x.shape != y.shape or z.shape != y.shape or x.size < 2 or \
+            not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.all(np.isfinite(z))):
+        raise MeasureError("crossing needs finite vectors of one length, at least two points each")
     above = y > level if rising else y < level
     hits = np.nonzero(~above[:-1] & above[1:])[0]
     if hits.size == 0:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
     index = hits[0]
-    x0, x1, y0, y1 = x[index], x[index + 1], y[index], y[index + 1]
-    return float(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+    share = (level - y[index]) / (y[index + 1] - y[index])
+    return float(z[index] + share * (z[index + 1] - z[index]))
 
 
 def steps(offsets):

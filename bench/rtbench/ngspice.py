@@ -69,6 +69,9 @@ class Ngspice:
         self._library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self._library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self._library.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self._library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self._library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         self._callbacks = (_PRINT(self._print), _STATUS(lambda *_: 0), _EXIT(self._exit))
         self._library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
         for line in startup():
@@ -123,3 +126,22 @@ class Ngspice:
 
     def value(self, name):
         return float(self.vector(name)[-1])
+
+    def node_voltages(self):
+        """Every circuit node's voltage from the last operating point, as the current plot.
+
+        Branch currents and the models' internal nodes carry a '#' in their names and are left out.
+        """
+        plot = (self._library.ngSpice_CurPlot() or b"").decode()
+        if not plot.startswith("op"):
+            raise SpiceError(f"node voltages need an operating point as the current plot, not {plot or 'none'}")
+        names = self._library.ngSpice_AllVecs(plot.encode())
+        nodes = []
+        index = 0
+        while names and names[index] is not None:
+            nodes.append(names[index].decode())
+            index += 1
+        voltages = {name: self.value(name) for name in nodes if "#" not in name}
+        if not voltages:
+            raise SpiceError(f"plot {plot} holds no node voltages")
+        return voltages
