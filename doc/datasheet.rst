@@ -280,6 +280,11 @@ current with ripple near the threshold therefore gives one clean ready edge. The
      - 0.62
      - 0.55
      - 0.51
+   * - en rising to ready, row wake_ready_delay at least 1 us (us)
+     - 1.85
+     - 2.60
+     - 1.57
+     - 1.26
    * - en rising to the first correct decision (us)
      - 1.85
      - 2.61
@@ -322,7 +327,7 @@ current with ripple near the threshold therefore gives one clean ready edge. The
      - 0.63
 
 The rows of this table that have a limit come from ``signoff run signoff/rintrim.toml`` in ``.ci/run`` on a clean
-clone of commit fd952e5 (schematic rt_bias and rt_stage2, extracted core, nominal devices). The supply threshold,
+clone of commit b6c41c4 (schematic rt_bias and rt_stage2, extracted core, nominal devices). The supply threshold,
 the wake delay and the settling come from DC sweeps and scratch decks run by hand at each corner while the wake
 was designed.
 
@@ -381,7 +386,7 @@ the code on the trim pins equals the fuses through logic alone, and fuse_error s
 no clock, so every single fuse-bit error is found at any temperature. A part whose fuses are all intact reads
 code 0 with fuse_error high, so it cannot pass for a part trimmed to code 0, which blows its parity fuse. A rising edge of check rechecks the code on the comparator, with both inputs at 0 V,
 by two majority-of-three decisions with centre high at the window's edges F - W and F + W + 1, where W = 3 +
-floor(3 |c| / 8) counts. The window follows the drift, which grows with the code. When done rises, code returns
+floor(3 \|c\| / 8) counts. The window follows the drift, which grows with the code. When done rises, code returns
 to the fuses, so a check never leaves anything but the fuses on the trim pins. Every run waits for ready to be
 high for 10 cycles, 5 us at 2 MHz, the controller's fastest clock, with the fuses on the pins and centre low. The
 wait is bounded at 64 cycles from the start or check edge (32 us at 2 MHz, above the macro's longest wake of
@@ -431,7 +436,7 @@ search on whatever the inputs carry.
 
 The co-simulation runs rt_trimctl in Verilator through d_cosim against the whole macro with nominal devices, with
 ready taken from the macro's own pin (rows check_cosim_pass, check_cosim_above and check_cosim_below, the clean-clone
-run of fd952e5). The trip at each code is read from a 1 mV/us ramp after the check.
+run of b6c41c4). The trip at each code is read from a 1 mV/us ramp after the check.
 
 
 Trim controller

@@ -272,7 +272,7 @@ saturated, a check with check_fail. The search testbench's timing after reset gr
 
 A fixed window of 8 counts passes every good part of the model's population from -40 C to 125 C, but its least
 margin is 1.24 steps and it misses most errors near code 0. The drift grows with the code, because the PTAT step
-moves against the fixed mismatch that it cancels, so the window is W = 3 + floor(3 |c| / 8) counts (least margin
+moves against the fixed mismatch that it cancels, so the window is W = 3 + floor(3 \|c\| / 8) counts (least margin
 1.46 steps, model check study at tt). In the model a noiseless check took one vote in place of three, which its
 tests caught. On transistors, the drift bench's 30 samples (tt, schematic) drift at most 3.10 steps at -40 C, at
 code -9 where W is 6.
@@ -340,3 +340,91 @@ pulls the bias-good level down, and out fell to 83 % of vdd for some 20 ns once 
 estimated 10 fF of wire. The same dip gave 96 % with 1 fF. A bias-good driver of twice the minimum width, 0.6 um,
 brings out's lowest level back to 96 % with the 10 fF kept (wake bench, ss_cold, schematic). A driver of 1 um on
 both sides made the same transient stop with a time step too small at the ibias pin, so it was not kept.
+
+32. CI time: gmin stepping at the start of every analysis
+---------------------------------------------------------
+
+A clean-clone .ci/run of fd952e5 used 9,549 CPU-seconds against a budget of 8,000, and the codes, trim and drift
+runs took about 5,800 of them. Every analysis of the whole macro started from an operating point that needed
+dynamic gmin stepping, about 700 Newton iterations (760 and 2 s in one operating point at tt): Newton's method
+converged directly only with nodesets on the internal nodes of both rt_bias and the core, and a trim run made 11
+such analyses. Each command bench now takes one operating point after loading its circuit, loads it again with a
+nodeset at every node, and replays its settings (count, centring unit, temperature, servo); the operating point
+that starts each later analysis then takes 5 to 30 iterations. The header's seed starts the mismatch draw again
+at each load, so the sample is the same: a short test shows it on a seeded resistor, and every trim code of CI's
+samples came out the same. The drift bench settles again at each new temperature.
+
+The codes bench found the stage-2 level by a servo sweep of pre over its range (14 s); it now reads pre at the
+trip point of code 0. Its dc sweep of the count in sixteenths fell back to gmin stepping wherever a count switched
+a segment, which at ss_cold was every count, 377 s a run. With the servo closed the circuit is settled once, and
+the 64 counts are 64 operating points from those nodesets, about 6 s at every corner. Nodesets taken with the
+input at 0 V did not serve there: for a sample whose untrimmed offset of -3.6 mV held pre on a clamp, every one of
+the 64 operating points took gmin stepping again. Where a trip search has a close guess, after the trim and for the
+centring unit's shift, its first sweep spans 0.3 mV either side instead of 3 mV. The trip search of the decks keeps
+its three sweeps, and its last one spans 10 uV either side of the 20 uV sweep's crossing, which lies within 3.2 uV
+of the final trip at the four corners (scratch deck at the four corners, run once).
+
+Two faults now run shorter benches. The wake capacitor fault fails a new row on the wake delay itself (en rising
+to ready, at least 1 us, twice the slowest settling of vbnc) in the enable bench, instead of the wake bench; it
+gives 0.20 to 0.62 us there against 1.26 to 2.60 us intact. The segment fault fails the typical step row at tt,
+instead of the step at every corner, which included the 377 s codes run at ss_cold. The detector fault stays on
+the bias-good bench, the row that reads the threshold it moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU before (s)
+     - CPU after (s)
+     - Largest change in any of its figures
+   * - codes (34 runs)
+     - 2,321
+     - 452
+     - 0.026 uV in a trip (tt sample 28, whose first sweep now widens to 12 mV); steps 0.004 uV; codes the same
+   * - trim (60 runs)
+     - 1,990
+     - 589
+     - 0.001 uV in a residual; every code the same
+   * - drift (30 runs)
+     - 1,526
+     - 473
+     - 0.0001 uV; every code the same
+   * - zcd
+     - 59
+     - 29
+     - none in the trip; 0.00003 uV in the lag
+   * - model
+     - 48
+     - 23
+     - 0.006 uV in the model's error at one code
+   * - delay, clamp, input_limits, noise (trip search included)
+     - 144, 129, 296, 69
+     - 102, 116, 270, 51
+     - none at the printed digits; the trip moved by 0.0002 uV at most
+   * - enable, bias_loss, power_up, wake (trip search included)
+     - 132, 132, 125, 341
+     - 92, 92, 100, 260
+     - 1.1 ns in a time of the modes benches and 0.03 % of vdd in the wake bench's supply row, both at ss_cold
+   * - supply, bias_good, bias_ripple, cosim, cosim_check, logic, flow (unchanged)
+     - 9, 148, 118, 161, 195, 20, 247
+     - 8, 108, 95, 140, 169, 18, 213
+     - none
+   * - rt_core.toml, whole run
+     - 229
+     - 218
+     - none
+   * - faults, wall time inside the CI run
+     - 452 s
+     - 107 s
+     - the same 8 faults caught
+   * - .ci/run, whole
+     - 9,549 (34 minutes)
+     - 3,908 (10.6 minutes)
+     - 42 rows met, the new wake-delay row among them
+
+Before: ``signoff sim signoff/rintrim.toml BENCH -j 8``, one bench at a time on 8 cores, on a clean clone of
+b407b23; after: the same on a clean clone of b6c41c4. Both ran on 2026-12-23. The benches that did not change came
+out 5 to 27 % lower in the second run, so differences of that size are the machine's, not the change's; at times
+the first run shared the machine with scratch runs. The faults and the whole .ci/run come from the clean-clone CI
+runs of fd952e5 (with the crossings running beside it) and of b6c41c4 (on an idle machine). The figures were
+compared run by run, every printed figure of every corner and sample.

@@ -205,7 +205,7 @@ The findings below led to the centred trim, the power-up check and the enable wi
      - major
      - A field window wide enough for the worst drift lets every error in fuse bits 0 to 3 pass.
      - The parity fuse catches every single-bit error at any temperature with no clock. The analog check's window
-       grows with the code, W = 3 + floor(3 |c| / 8).
+       grows with the code, W = 3 + floor(3 \|c\| / 8).
      - logic bench (fuse_parity, check_window); the model's check window table
    * - U5
      - major
@@ -259,7 +259,8 @@ confirmed by simulation. The plan's repair was then emulated in simulation befor
      - ready rises a wake delay after en, the bias and the supply are good: a bias-derived current charges a
        cap_cmim capacitor. The replicas run from the undelayed bias-good level, so they settle during the
        delay (W9), and a supply term restarts the wake (W11).
-     - rows wake_enable_above, wake_bias_above and wake_supply_above at every corner; the wake capacitor fault
+     - rows wake_enable_above, wake_bias_above, wake_supply_above and wake_ready_delay at every corner; the wake
+       capacitor fault, which fails wake_ready_delay
    * - W2
      - major
      - The enable, bias-loss and power-up benches held the input below the trip, where a false low reads as the
@@ -308,7 +309,9 @@ confirmed by simulation. The plan's repair was then emulated in simulation befor
      - CI took 21.8 minutes and 7,675 CPU-seconds on 8 cores, about 64 minutes on 2 cores. The trip search that
        seven decks include took 26.5 s of each run.
      - The trip search now narrows in three sweeps and gives the same trip to 0.01 uV at the four corners in
-       about half the time. The rest of the repair is a later change.
+       about half the time. The command benches then start every analysis from nodesets taken at their first
+       operating point, the codes bench reads its 64 counts as servo operating points, and two faults run shorter
+       benches; a clean-clone .ci/run of b6c41c4 used 3,908 CPU-seconds in 10.6 minutes (design notes, item 32).
      - CPU time of .ci/run, printed at its end
    * - W9
      - blocker

@@ -144,7 +144,7 @@ Field check
 In the application a rising edge of check, taken while the converter holds the low side on with no inductor
 current (both inputs at 0 V), rechecks the stored code on the comparator. With centre high the controller takes
 a majority of three decisions at count F - W, where out must be low, and at F + W + 1, where out must be high. F
-is the fuse's count and W = 3 + floor(3 |c| / 8) counts for the fuse code c. A side outside 0 to 63 is skipped.
+is the fuse's count and W = 3 + floor(3 \|c\| / 8) counts for the fuse code c. A side outside 0 to 63 is skipped.
 check_fail rises with done when either decision disagrees, and code returns to the fuses, so a check never
 leaves a search's result on the pins. The check takes 24 cycles after the wake time. It waits for ready as the
 search does, with the fuses on the pins and centre low, and a check that times out ends with check_fail. The window follows the drift, so good parts pass from -40 C to 125 C in the

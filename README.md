@@ -39,8 +39,8 @@ netlist extracted from the drawn layout (capacitance only).
 ## Results
 
 The figures below come from `signoff run signoff/rintrim.toml` inside `.ci/run` on a clean clone of commit
-fd952e5 on 2026-12-23, in which rt_core is extracted and rt_bias, rt_stage2 and the standard cells are
-schematic. That run ends SIGNOFF PASS on its 41 rows with its 8 planted faults caught, and
+b6c41c4 on 2026-12-23, in which rt_core is extracted and rt_bias, rt_stage2 and the standard cells are
+schematic. That run ends SIGNOFF PASS on its 42 rows with its 8 planted faults caught, and
 `signoff run signoff/rt_core.toml` ends SIGNOFF PASS as well. The datasheet (doc/datasheet.rst) has every row at
 every corner (doc/results.rst, generated from the same run).
 
@@ -71,7 +71,8 @@ temperature. The delay stretch row of 15 ns is met at every corner. The drift st
 after three recorded attempts (design notes, item 9), and signoff/pending lists it with its best figure, like the
 plan's DAC reference target (design notes, item 1). The two clamp rows are the project's own, because the pre
 clamps are a local feedback loop whose settling must be shown. The controller's slack comes from its routed
-layout at the slow and the fast Liberty corner, each with a 5 % derate. `.ci/run` took 12.8 minutes on 8 cores.
+layout at the slow and the fast Liberty corner, each with a 5 % derate. `.ci/run` took 10.6 minutes and 3,908
+CPU-seconds (3,853 user, 56 system, as it prints at its end) on 8 cores.
 
 ![Trip point against trim code](doc/figures/trip_vs_code.png)
 
@@ -86,7 +87,7 @@ a 324 um^2 cap_cmim), so every bias and pre have settled when out is released, a
 wake with the input above the trip. rt_trimctl takes the fuses with a parity fuse (odd parity over seven bits),
 puts them on the trim pins after reset with no clock, flags a parity error, and on a rising edge of check
 rechecks the fuse code on the comparator within a window that grows with the code. Its wait for ready is bounded
-at 64 cycles. The figures below come from the same clean-clone run of fd952e5, nominal devices except the trim
+at 64 cycles. The figures below come from the same clean-clone run of b6c41c4, nominal devices except the trim
 rows, and the datasheet gives them with the wake's design figures.
 
 | Figure | Limit (the project's own) | tt | ss_cold | ss_hot | ff_hot |
@@ -96,6 +97,7 @@ rows, and the datasheet gives them with the wake's design figures.
 | Lowest out with the input 10 mV above the trip, after en rises or pulses low | 90 % of vdd or more | 99.6 % | 99.7 % | 99.7 % | 99.6 % |
 | Lowest out with the input above the trip, after the bench current returns in 10 ns or over 20 us | 90 % of vdd or more | 99.99 % | 99.99 % | 99.99 % | 99.99 % |
 | Lowest out with the input above the trip, on a 10 us power-up ramp and in dips to 0.6 V and 0.5 V | 90 % of vdd or more | 99.6 % | 95.7 % | 99.6 % | 99.8 % |
+| en rising to ready, the wake delay | 1 us or more | 1.85 us | 2.60 us | 1.57 us | 1.26 us |
 | en rising to the first correct decision | 5 us or less | 1.85 us | 2.61 us | 1.58 us | 1.26 us |
 | Bench current returned to the first correct decision | 5 us or less | 1.80 us | 2.39 us | 1.57 us | 1.27 us |
 | en falling to out high | 1 us or less | 0.55 ns | 0.99 ns | 0.97 ns | 0.39 ns |
@@ -112,8 +114,8 @@ rows, and the datasheet gives them with the wake's design figures.
 The model gives 6 parts in 100,000 above 0.4 mV with the centred search, so the binary segments were kept. The
 check's window, W = 3 + floor(3 |c| / 8) counts, fails no good part of the model's population at -40, 27 or 125 C.
 The drawing of the rest of the macro is not done yet. It is listed in signoff/pending with the other open items:
-the drift stretch row, a crossing where the trip search fails (tt, -40 C, 1.32 V) and CI's CPU time, which at
-9,549 CPU-seconds is above its budget of 8,000.
+the drift stretch row, the DAC reference's headroom, and the crossings at -40 C where transients stop and one
+trip search fails.
 
 ### Drawn core
 
