@@ -264,8 +264,9 @@ corner.
 Codes bench after the servo operating points
 --------------------------------------------
 
-After the codes bench came to read its 64 counts as servo operating points from nodesets (design notes, item
-32), it was run once more at all 16 crossings on commit 9407a2e (``signoff sim bench/crossings.toml codes
---samples 0``, 8 at a time; 299 CPU-seconds in all). No crossing fell back to trip searches, the servo agreed with
-the trip search at code 0 within 0.006 uV everywhere, and the ten crossings of the table above gave its steps and
-ranges again to the digits printed there. The other benches of that table were not run again.
+After the codes bench came to read its 64 counts as servo operating points from nodesets (design notes, item 32),
+it was run once more at all 16 crossings on commit 9407a2e (``signoff sim bench/crossings.toml codes --samples 0``,
+8 at a time; 299 CPU-seconds in all; nominal devices, extracted core, schematic rt_bias and rt_stage2). No crossing
+fell back to trip searches, the servo agreed with the trip search at code 0 within 0.006 uV everywhere, and the ten
+crossings of the table above gave its steps and ranges again to the digits printed there. The other benches of that
+table were not run again.
