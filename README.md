@@ -114,8 +114,8 @@ rows, and the datasheet gives them with the wake's design figures.
 The model gives 6 parts in 100,000 above 0.4 mV with the centred search, so the binary segments were kept. The
 check's window, W = 3 + floor(3 |c| / 8) counts, fails no good part of the model's population at -40, 27 or 125 C.
 The drawing of the rest of the macro is not done yet. It is listed in signoff/pending with the other open items:
-the drift stretch row, the DAC reference's headroom, and the crossings at -40 C where transients stop and one
-trip search fails.
+the drift stretch row, the DAC reference's headroom, the crossings at -40 C where transients stop and one trip
+search fails, and the supply dips, which no bench runs with the input below the trip.
 
 ### Drawn core
 
