@@ -1,9 +1,25 @@
 .subckt rt_stage2 vdd vss pre vbp vbn bias_good ready out
 
 * gain stage
-Xinput s2o pre input_source vdd sg13_lv_pmos w=2u l=0.4u $ w/l of 5 lifts the trip to about 0.6 v at ss, 125 c, on 0.8 um2 of gate
-Xload s2o vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, 2 ua pull-down
+* pre has a resistive load to a replica of its switching level, so near the trip it follows the input with a
+* gain of about 11 and a time constant of a few ns, and a slow ramp no longer waits for pre to leave its clamp.
+* the input current is mirrored onto s2o and compared there with a copy of the replica current.
+Xinput mirror pre input_source vdd sg13_lv_pmos w=2u l=0.4u $ w/l of 5 lifts the trip to about 0.6 v at ss, 125 c, on 0.8 um2 of gate
 Xinput_switch input_source ready_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ under 1 mv at 2 ua, so the stage-2 trip moves little
+Xmirror_diode mirror mirror vss vss sg13_lv_nmos w=1u l=0.5u $ small, so the mirror node settles in about 1 ns
+Xmirror_out s2o mirror vss vss sg13_lv_nmos w=1u l=0.5u m=2 $ 4 ua at the trip; twice the input current halves the slew time of s2o
+Xreference_diode reference reference vdd vdd sg13_lv_pmos w=1u l=0.5u $ same size as xmirror_diode keeps s2o light
+Xreference_sink reference_sink vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, the replica's current
+* the sink is cut while bias good is low, because its long nmos leaks about 0.5 ua at zero gate drive at ff and 125 c
+Xreference_switch reference bias_good reference_sink vss sg13_lv_nmos w=1u l=0.13u $ a few mv at 2 ua, in the sink, where it moves no mirror
+Xreference_out s2o reference vdd vdd sg13_lv_pmos w=1u l=0.5u m=2 $ 4 ua, balances xmirror_out where xinput carries the replica current
+Xlinear pre level vss rppd w=0.5u l=136u $ 70 kohm, a gain of about 11 on pre; larger values slow the ramp response by r times the 60 ff on pre
+
+* level replica
+* the resistor returns to a replica of its own, because its current would move the trip node and with it the clamps
+Xlevel level level level_source vdd sg13_lv_pmos w=2u l=0.4u $ copy of xinput
+Xlevel_switch level_source bias_good_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ same as xinput_switch
+Xlevel_sink level vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, same current as xreference_sink
 
 * trip replica
 * the replica is cut from vdd while bias good is low, because with the bias off the trip node and the clamp
@@ -11,7 +27,7 @@ Xinput_switch input_source ready_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ under 1 m
 * drive at ff and 125 c. It runs before ready, so the clamps hold pre at its running level during the wake delay.
 Xtrip trip trip trip_source vdd sg13_lv_pmos w=2u l=0.4u $ copy of xinput
 Xtrip_switch trip_source bias_good_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ same as xinput_switch
-Xtripsink trip vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, same current as xload
+Xtripsink trip vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, same current as xreference_sink
 
 * clamp gate replicas
 * each sense device reaches its 0.2 ua bias current where the 30-fold copy on the trip node runs at 0.2 ua, so
@@ -42,16 +58,21 @@ Xgood_inverter_p bias_good_b bias_good vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ sta
 Xgood_inverter_n bias_good_b bias_good vss vss sg13_lv_nmos w=0.15u l=0.13u $ static level, near minimum
 Xready_inverter_p ready_b ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static level, near minimum
 Xready_inverter_n ready_b ready vss vss sg13_lv_nmos w=0.15u l=0.13u $ static level, near minimum
-* out is the nand of s2o and ready, so out goes high while the bias is off or not yet good. The s2o devices
-* keep the inverter's sizes, so pre and s2o see the same load as before.
-Xinverter_p out s2o vdd vdd sg13_lv_pmos w=1u l=0.13u $ small to keep s2o light, since the 2 ua slew on s2o sets the out edges
-Xinverter_n out s2o out_stack vss sg13_lv_nmos w=0.5u l=0.13u $ half the pmos width for a mid-rail switching point
+* out is the nand of the inverted s2o and ready, so out goes high while the bias is off or not yet good
+* the inverter's weak pmos puts its threshold near the mirror node's level, so xmirror_out switches at the vds of
+* xmirror_diode and the trip holds over temperature (0.06 mv from 27 c to -40 c and 125 c at tt)
+Xs2o_inverter_p s2o_b s2o vdd vdd sg13_lv_pmos w=0.15u l=0.4u $ weak, threshold about 0.45 v
+Xs2o_inverter_n s2o_b s2o vss vss sg13_lv_nmos w=0.5u l=0.13u $ strong, pulls s2o_b down fast on the rising edge of out
+Xinverter_p out s2o_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the buffer and 10 ff of wire
+Xinverter_n out s2o_b out_stack vss sg13_lv_nmos w=0.5u l=0.13u $ half the pmos width for a mid-rail switching point
 Xready_p out ready vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ forces out high while ready is low
 Xready_n out_stack ready vss vss sg13_lv_nmos w=2u l=0.13u $ wide, so the stack drop adds little to the falling edge
 
 * wiring
 Xwire_pre pre vss cparasitic c=20f
 Xwire_s2o s2o vss cparasitic c=5f
+Xwire_mirror mirror vss cparasitic c=3f
+Xwire_s2o_b s2o_b vss cparasitic c=2f
 Xwire_out out vss cparasitic c=10f
 Xwire_lowdrive lowdrive vss cparasitic c=3f
 Xwire_highdrive highdrive vss cparasitic c=3f
