@@ -16,6 +16,8 @@ SEARCH_CASES = ("sweep", "beyond", "noise_trip", "noise_wide", "held_start", "re
 CHECK_CASES = ("fuse_parity", "fuse_intact", "check_pass", "check_window", "check_range", "check_busy", "check_reset",
                "ready_low", "wait_bound", "ready_loss")
 RESET_CASES = ("x_start", "reset_values", "restart")
+ADVANCE_CASES = ("reset_fuses", "advance_sum", "advance_clip", "advance_timing", "advance_search", "advance_check",
+                 "advance_reset")
 
 FAIL = re.compile(r"fail (\w+) (\S.*)")
 CASE = re.compile(r"case (\w+) checks=(\d+) failures=(\d+)")
@@ -113,6 +115,7 @@ def main():
             search = parse(simulate("tb_search", folder), SEARCH_CASES)
             check = parse(simulate("tb_check", folder), CHECK_CASES)
             reset = parse(simulate("tb_reset", folder), RESET_CASES, reset=True)
+            advance = parse(simulate("tb_advance", folder), ADVANCE_CASES)
         except (LogicError, subprocess.TimeoutExpired, OSError) as problem:
             raise SystemExit(f"logic bench: {problem}")
         if "search_cycles" not in search["measures"]:
@@ -122,9 +125,10 @@ def main():
         if "wait_cycles" not in check["measures"]:
             raise SystemExit("logic bench: the check testbench measured no wait bound")
 
-    print(f"failures = {search['failures'] + check['failures'] + reset['failures']}")
+    benches = (search, check, reset, advance)
+    print(f"failures = {sum(bench['failures'] for bench in benches)}")
     print(f"unknown_outputs = {reset['unknown']}")
-    print(f"checks = {search['checks'] + check['checks'] + reset['checks']}")
+    print(f"checks = {sum(bench['checks'] for bench in benches)}")
     print(f"search_cycles = {search['measures']['search_cycles']}")
     print(f"check_cycles = {check['measures']['check_cycles']}")
     print(f"wait_cycles = {check['measures']['wait_cycles']}")

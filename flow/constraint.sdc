@@ -16,6 +16,10 @@ set fuse_inputs [get_ports {fuse[*] fuse_parity}]
 set_false_path -from $fuse_inputs
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $fuse_inputs
 
+# advance is sampled on clk like a register input
+set_input_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {advance[*]}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {advance[*]}]
+
 # code and centre drive the macro's pins, and the flags go to the tester
 set_output_delay [expr {0.2 * $clk_period}] -clock clk [all_outputs]
 set_load 0.01 [all_outputs]

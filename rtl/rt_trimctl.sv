@@ -12,6 +12,7 @@ module rt_trimctl #(
     input  logic       ready,
     input  logic [5:0] fuse,
     input  logic       fuse_parity,
+    input  logic [3:0] advance,
     input  logic       cmp,
     output logic [5:0] code,
     output logic       centre,
@@ -63,6 +64,11 @@ module rt_trimctl #(
     logic       lower_valid;
     logic       upper_valid;
 
+    logic [3:0] advance_held;
+    logic [5:0] base_count;
+    logic [6:0] advanced;
+    logic [5:0] shown;
+
     // reset asserts at once and releases on a clock edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) reset_sync <= 2'b00;
@@ -91,6 +97,12 @@ module rt_trimctl #(
     assign start_edge = start_sync[1] & ~start_last;
     assign check_edge = check_sync[1] & ~check_last;
     assign cmp_low    = ~cmp_sync[1];
+
+    // advance is timed against clk, so a new k reaches all six pins from one edge
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) advance_held <= 4'd0;
+        else advance_held <= advance;
+    end
 
     // wake time, counted while ready stays high
     always_ff @(posedge clk or negedge reset_n) begin
@@ -247,9 +259,15 @@ module rt_trimctl #(
         end
     end
 
-    // The fuses reach the pins through gates alone until a search or check takes over. The parity is odd,
-    // so a part with every fuse intact shows fuse_error.
-    assign code       = from_count ? {~count[5], count[4:0]} : fuse;
+    // The pins carry k above the fuses' count, which reaches them through gates alone, or above a search's
+    // result until a reset or a check. A run leaves k out, so the search and the check decide at the
+    // counts they set. A sum past 63 stops at 63 with no flag.
+    assign base_count = from_count ? count : fuse_count;
+    assign advanced   = {1'b0, base_count} + {3'b000, busy ? 4'd0 : advance_held};
+    assign shown      = advanced[6] ? 6'd63 : advanced[5:0];
+    assign code       = {~shown[5], shown[4:0]};
+
+    // the parity is odd, so a part with every fuse intact shows fuse_error
     assign fuse_error = ~^{fuse_parity, fuse};
 
 endmodule

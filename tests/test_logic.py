@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import pytest
 
 import logic
-from logic import CHECK_CASES, RESET_CASES, SEARCH_CASES, LogicError, parse
+from logic import ADVANCE_CASES, CHECK_CASES, RESET_CASES, SEARCH_CASES, LogicError, parse
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -116,20 +116,59 @@ def test_case_lists_are_not_interchangeable():
 def test_missing_check_measure_fails(monkeypatch, capsys, line, says):
     outputs = {"tb_search": text("logic_search_clean.txt"),
                "tb_check": text("logic_check_clean.txt").replace(line, ""),
-               "tb_reset": text("logic_reset_clean.txt")}
+               "tb_reset": text("logic_reset_clean.txt"),
+               "tb_advance": text("logic_advance_clean.txt")}
     monkeypatch.setattr(logic, "simulate", lambda top, folder: outputs[top])
     with pytest.raises(SystemExit) as stop:
         logic.main()
     assert says in str(stop.value)
 
 
-def test_bench_sums_all_three_testbenches(monkeypatch, capsys):
+def test_bench_sums_every_testbench(monkeypatch, capsys):
     outputs = {"tb_search": text("logic_search_failures.txt"),
                "tb_check": text("logic_check_failures.txt"),
-               "tb_reset": text("logic_reset_clean.txt")}
+               "tb_reset": text("logic_reset_clean.txt"),
+               "tb_advance": text("logic_advance_failures.txt")}
     monkeypatch.setattr(logic, "simulate", lambda top, folder: outputs[top])
     logic.main()
     printed = capsys.readouterr().out
-    assert "failures = 6\n" in printed
+    assert "failures = 8\n" in printed
+    assert f"checks = {84910 + 2745 + 272 + 1171}\n" in printed
     assert "check_cycles = 24\n" in printed
     assert "wait_cycles = 64\n" in printed
+
+
+def test_clean_advance_counts():
+    result = parse(text("logic_advance_clean.txt"), ADVANCE_CASES)
+    assert result["failures"] == 0
+    assert result["checks"] == 1171
+    assert result["measures"] == {}
+
+
+def test_advance_failures_are_counted():
+    result = parse(text("logic_advance_failures.txt"), ADVANCE_CASES)
+    assert result["failures"] == 2
+
+
+@pytest.mark.parametrize("case", ADVANCE_CASES)
+def test_advance_output_needs_every_case(case):
+    lines = [line for line in text("logic_advance_clean.txt").splitlines() if not line.startswith(f"case {case} ")]
+    with pytest.raises(LogicError):
+        parse("\n".join(lines), ADVANCE_CASES)
+
+
+def test_advance_cases_are_their_own():
+    with pytest.raises(LogicError):
+        parse(text("logic_advance_clean.txt"), CHECK_CASES)
+    with pytest.raises(LogicError):
+        parse(text("logic_check_clean.txt"), ADVANCE_CASES)
+
+
+def test_missing_advance_testbench_fails(monkeypatch):
+    outputs = {"tb_search": text("logic_search_clean.txt"),
+               "tb_check": text("logic_check_clean.txt"),
+               "tb_reset": text("logic_reset_clean.txt"),
+               "tb_advance": ""}
+    monkeypatch.setattr(logic, "simulate", lambda top, folder: outputs[top])
+    with pytest.raises(SystemExit):
+        logic.main()

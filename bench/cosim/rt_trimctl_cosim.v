@@ -13,6 +13,7 @@ module rt_trimctl_cosim (
         .ready      (pins_in[8]),
         .fuse       (pins_in[7:2]),
         .fuse_parity(pins_in[1]),
+        .advance    (4'd0),
         .cmp        (pins_in[0]),
         .code       (pins_out[11:6]),
         .centre     (pins_out[5]),

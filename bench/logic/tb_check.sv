@@ -21,6 +21,7 @@ module tb_check;
     logic       ready = 1'b1;
     logic [5:0] fuse = 6'd0;
     logic       fuse_parity = 1'b0;
+    logic [3:0] advance = 4'd0;
     logic       cmp;
     logic [5:0] code;
     logic       centre;

@@ -47,6 +47,7 @@ module tb_reset;
             .ready      (1'b1),
             .fuse       (part_fuse_bits),
             .fuse_parity(~^part_fuse_bits ^ PARITY_ERROR),
+            .advance    (4'd0),
             .cmp        (part_cmp),
             .code       (outputs[WIDTH*i +: 6]),
             .centre     (outputs[WIDTH*i + 6]),

@@ -27,6 +27,7 @@ module tb_search;
     logic       ready = 1'b1;
     logic [5:0] fuse = 6'd0;
     logic       fuse_parity = 1'b0;
+    logic [3:0] advance = 4'd0;
     logic       centre;
     logic       check_fail;
     logic       fuse_error;
