@@ -21,8 +21,8 @@ Block diagram
                           rt_core (drawn)              |
       inp --+-------------------------------------+    |
       inn --|-> rt_preamp (hv PMOS pair, folded -> pre --> rt_stage2 (pre clamps, -> out
-            |   cascode, PMOS mirror)             |    |   PMOS CS, NMOS load,
-            |        foldp   foldn                |    |   inverter)
+            |   cascode, PMOS mirror)             |    |   resistive load, current
+            |        foldp   foldn                |    |   mirror comparison, inverters)
             |   rt_trimdac (fixed folding sources,|<---+
             |   64 units, steering switches)      |
             +-------------------------------------+
@@ -31,9 +31,13 @@ Block diagram
 The input pair is an sg13_hv_pmos pair in its own n-well, with a cascoded PMOS mirror as its load. Each folding
 node sinks a fixed current plus DAC units of current i0, and the code steers units between foldp and foldn. The
 difference current 2 c i0 shifts the offset by 2 c i0 / gm1. The units and the tail both follow the PTAT bench
-current, so the step grows with temperature with i0 while gm1 stays nearly constant. The second stage is a PMOS common-source stage with an
-inverter. Its input, pre, is held within about 0.1 V of the stage-2 trip by two clamps with local gain, so the
-folding nodes never collapse during a large overdrive.
+current, so the step grows with temperature with i0 while gm1 stays nearly constant. pre carries a 70 kOhm resistor to a replica
+of the second stage's switching level, so near the trip pre follows the input linearly with a gain of about 15
+and a time constant of about 9 ns. A slow input ramp therefore crosses with a delay close to the sum of the
+stages' time constants. The second stage mirrors the current of a PMOS input device onto its output node, where
+it is compared with a copy of the replica current, and two inverters and a NAND with ready follow. Further from
+the trip, pre is held within about 0.1 V of the stage-2 trip by two clamps with local gain, so the folding nodes
+never collapse during a large overdrive.
 
 The macro contains no feedback amplifier and no self-biased block. Its bias comes from the bench current, so no
 stability or start-up row applies. The pre clamps form a local loop, and its settling after the largest
@@ -471,14 +475,18 @@ handshake and its use on the tester are given in the Trim procedure.
      - the macro's ready, synchronised inside
    * - fuse[5:0], fuse_parity
      - input
-     - the fuse code and its parity fuse (even parity over the seven bits)
+     - the fuse code and its parity fuse (odd parity over the seven bits)
+   * - advance[3:0]
+     - input
+     - the trip advance k, sampled on clk; it may change only while the low side is off, and the tester holds it at 0
    * - cmp
      - input
      - comparator output, synchronised inside
    * - code[5:0]
      - output
-     - two's complement code. It equals fuse through logic alone from reset until a search runs, and holds the
-       search's result until the next reset.
+     - two's complement code of the count base + k, stopping at count 63 with no flag. The base is the fuse
+       count, through logic alone from reset, or a search's result until the next reset or check. k is left out
+       while busy is high, so a search and a check decide at the counts that they set.
    * - centre
      - output
      - high from a start or check edge until done
@@ -496,7 +504,8 @@ handshake and its use on the tester are given in the Trim procedure.
      - high with done when a check's decision disagreed, or the check lost ready
    * - fuse_error
      - output
-     - high while the fuses have odd parity, with no clock
+     - high while the seven fuse bits have even parity, so a part with every fuse intact reads as an error, with
+       no clock
 
 The controller goes through the PDK's stock OpenROAD flow with a 10 ns clock, and is timed on the routed layout
 with its extracted parasitics at the slow and fast Liberty corners, each alone, with a 5 % derate. The flow's

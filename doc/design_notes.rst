@@ -428,3 +428,49 @@ out 5 to 27 % lower in the second run, so differences of that size are the machi
 the first run shared the machine with scratch runs. The faults and the whole .ci/run come from the clean-clone CI
 runs of fd952e5 (with the crossings running beside it) and of b6c41c4 (on an idle machine). The figures were
 compared run by run, every printed figure of every corner and sample.
+
+33. Delay on a slow input ramp
+------------------------------
+
+In a DCM buck the switch node rises through zero at 50 mV/us (1 A/us through 50 mOhm), and the comparator's delay
+there, not its offset, set most of the reverse current when the low side opened. The plain-ramp deck (bench
+ramp.sp, the input ramped from 50 mV below the trip) gave 42.7, 42.1, 51.3 and 42.1 ns at 50 mV/us at tt, ss_cold,
+ss_hot and ff_hot (``signoff sim`` of that deck on the cells of f141c15, nominal devices). pre rested on the
+exponential clamp 0.09 to 0.13 V from the stage-2 trip, the preamplifier's current grew only as gm1 times the
+ramp, and pre needed a further 25 to 35 mV past the trip before s2o slewed. Of the 42.7 ns at tt, 31 ns were pre
+reaching the trip and 12 ns were stage 2.
+
+The attempts below were run by hand with ngspice on copies of that run's deck at tt and ss_hot, with rt_stage2
+changed and the extracted core unchanged. Those variants are not kept.
+
+- Attempt 1, each lever of the plan alone. pre's estimated wire from 20 fF to 5 fF: 38.8 and 47.2 ns. No damping
+  capacitors: 42.7 and 48.8 ns, and the clamp margin at ss_hot fell to 1.2 mV. The stage-2 input at a quarter of
+  its gate area: 38.9 and 47.6 ns. The clamp replicas at a ratio of 10 in place of 30 (the clamp 0.076 V from the
+  trip at tt): 34.3 and 42.2 ns. Twice the stage-2 current: 44.6 and 52.8 ns, since the larger input device loads
+  pre. No lever alone came near 30 ns, and the stage's own 12 ns remained in each.
+- Attempt 2, a resistive load on pre. A resistor from pre to the trip replica makes pre linear near the trip, so
+  it follows the ramp with a lag of about its time constant instead of waiting to leave the clamp. 100 kOhm gave
+  29.1 and 32.4 ns, and 29.1 and 30.4 ns with twice the stage-2 current. Stage 2 then took 20 ns or more, because
+  s2o integrated a current that grew with pre's slow rise.
+- Attempt 3, kept. The resistor (70 kOhm of rppd) with stage 2 as a current comparison: the input device's
+  current is mirrored twice onto s2o against twice a copy of the replica current, so s2o has little capacitance
+  and a large transconductance from pre. The deck gives 19.1, 24.8, 23.5 and 17.2 ns at 50 mV/us at the four
+  corners, and the 10 mV step 7.7 to 11.9 ns (``signoff sim`` of ramp and delay on ee5abf9, nominal devices).
+
+Four faults were met on the way to attempt 3, each found by a bench and fixed before the commit:
+
+- With the resistor returned to the trip node, its current moved the clamp gates, and the high clamp sat 190 to
+  215 mV from the trip at ss_hot. The 10 mV step's falling delay there rose to 15.9 ns. The resistor now returns
+  to a replica of its own (level), and the same delay is 11.0 ns.
+- The systematic trip moved by 0.32 mV from 27 C to 125 C at tt, because the mirror output worked at a larger vds
+  than its diode. An inverter on s2o with a weak PMOS switches near the mirror node's level, and the move is now
+  0.06 mV.
+- The input branch has no current limit, so with out low it draws several uA more than at the trip. A PMOS limit
+  in the input and replica branches cut the supply by 5 uA but moved the trip by 0.39 mV at 125 C, so it was not
+  kept. The supply at tt is 75.2 uA with out low, against 80.
+- The new reference sink leaked about 1 uA with en low at ff_hot (off current 1.44 % of the running current). An
+  NMOS switch driven by bias good now cuts it, and the off current is 0.61 %.
+
+The plan expected the three levers together to give about 3.5 times. With the resistive load in place, pre's
+capacitance (about 100 fF at tt by an ac run of its impedance, a fifth of it the damping capacitors) is the
+largest term left.

@@ -33,6 +33,8 @@ Conditions
      - high
    * - Trim pins
      - driven by rt_trimctl's code outputs through the fuse block's bypass, with every fuse still intact
+   * - advance[3:0]
+     - held at 0, so that code after reset is the fuses alone and the verify step compares them
 
 The benches that sign the trim off drive each input through 2 kOhm, and the tester's source impedance should be
 no larger.
