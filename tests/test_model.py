@@ -13,7 +13,9 @@ from model.blocks import balance, band_noise, decision_noise, rising_crossing, s
 from model.offset import (BINARY, BITS, COUNTS, OFFSET_DEVICES, THERMOMETER, ZERO, Dac, Population, dac_difference,
                           deviations, from_operating_point, offset_sigma, offsets, unit_sigma, worst)
 from model.parameters import ModelError, Parameters, read_parameters, write_parameters
-from model.records import drift, linearity
+from model.application import advanced_counts, best_advance, opening_current, opening_offsets, summary
+from model.ramp import Ramp, crossing_delays, dc_gain, group_delay, read_delays, shunt, write_ramp
+from model.records import application, drift, linearity
 from model.trim import centred_search, residual_tail, residuals, search, trim_yield, worst_of_groups
 
 CASES = ROOT / "tests/cases"
@@ -390,3 +392,189 @@ def test_decision_noise_divides_the_output_by_the_low_frequency_gain():
         decision_noise(frequency, output, -referred, low)
     with pytest.raises(ModelError):
         decision_noise(frequency[::-1], output, referred, low)
+
+
+# delay on an input ramp
+
+def _pole(frequency, *taus):
+    response = np.ones_like(frequency, dtype=complex)
+    for tau in taus:
+        response = response / (1 + 2j * np.pi * frequency * tau)
+    return response
+
+
+def test_group_delay_adds_the_poles():
+    frequency = np.logspace(5, 7, 21)
+    assert group_delay(frequency, 15 * _pole(frequency, 9e-9, 2.5e-9)) == pytest.approx(11.5e-9, rel=1e-3)
+    assert group_delay(frequency, 170e-6 * _pole(frequency, 2.5e-9)) == pytest.approx(2.5e-9, rel=1e-3)
+    assert dc_gain(frequency, 15 * _pole(frequency, 9e-9)) == pytest.approx(15, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["inverted", "short", "nan", "falling"])
+def test_group_delay_refuses_garbled_responses(change):
+    frequency = np.logspace(5, 7, 21)
+    response = _pole(frequency, 9e-9)
+    if change == "inverted":
+        response = -response
+    elif change == "short":
+        response = response[:-1]
+    elif change == "nan":
+        response[1] = np.nan
+    else:
+        frequency = frequency[::-1]
+    with pytest.raises(ModelError):
+        group_delay(frequency, response)
+
+
+def test_shunt_gives_the_node_resistor_and_capacitor():
+    frequency = np.logspace(5, 7, 5)
+    impedance = 88e3 * _pole(frequency, 88e3 * 106e-15)
+    resistance, capacitance = shunt(frequency, impedance)
+    assert resistance == pytest.approx(88e3, rel=1e-9)
+    assert capacitance == pytest.approx(106e-15, rel=1e-9)
+    with pytest.raises(ModelError):
+        shunt(frequency, -impedance)
+
+
+def test_crossing_delays_from_drive_to_output():
+    time = np.linspace(0, 10e-9, 1001)
+    drive = 0.4 + 0.02e9 * time
+    output = np.clip((time - 6e-9) * 1.2e9, 0, 1.2)
+    # the drive passes 0.5 V at 5 ns and the output 0.6 V at 6.5 ns
+    assert crossing_delays(time, drive, output, 0.5, 0.6) == pytest.approx(1.5e-9, abs=1e-12)
+    with pytest.raises(ModelError):
+        crossing_delays(time, drive, 1.2 - output, 0.5, 0.6)
+    with pytest.raises(ModelError):
+        crossing_delays(time, drive[:-1], output, 0.5, 0.6)
+
+
+LINEAR = {"gm1": 170e-6, "tau_core": 2e-9, "r_pre": 90e3, "tau_pre": 9e-9, "threshold": 0.5, "tau_s2o": 6e-9}
+
+
+def linear_ramp(**change):
+    """A chain that is linear everywhere: pre loaded by a resistor alone, s2o a resistor and capacitor."""
+    values = dict(LINEAR, **change)
+    load_pre = np.linspace(-1, 1, 41)
+    grid_pre = np.linspace(-1, 1, 21)
+    grid_s2o = np.linspace(0, 1.2, 13)
+    resistance, capacitance = 300e3, values["tau_s2o"] / 300e3
+    # s2o rests 0.5 V per volt of pre above its threshold
+    charge = 0.5 / resistance * grid_pre[:, None] - (grid_s2o[None, :] - values["threshold"]) / resistance
+    arrays = {"load_pre": load_pre, "load_current": -load_pre / 100e3, "grid_pre": grid_pre, "grid_s2o": grid_s2o,
+              "charge": charge, "c2_s2o": np.array([0.5]), "c2": np.array([capacitance]),
+              "slew": np.array([1e6, 100e6]), "output_delay": np.array([1e-9, 1e-9])}
+    arrays.update({name: value for name, value in change.items() if name in arrays})
+    return Ramp(**{**values, **arrays})
+
+
+@pytest.mark.parametrize("slope", [12.5e3, 200e3])
+def test_linear_chain_lags_a_ramp_by_its_time_constants(slope):
+    ramp = linear_ramp()
+    assert ramp.linear_delay == pytest.approx(17e-9)
+    assert ramp.delay(slope) == pytest.approx(17e-9 + 1e-9, rel=2e-3)
+    # a doubled s2o time constant adds its own 6 ns
+    assert linear_ramp(tau_s2o=12e-9).delay(slope) == pytest.approx(24e-9, rel=2e-3)
+
+
+def test_output_delay_follows_the_s2o_slope_as_a_power_law():
+    ramp = linear_ramp(slew=np.array([1e6, 4e6, 16e6]), output_delay=np.array([4e-9, 2e-9, 1.5e-9]))
+    assert ramp.output_time(1e6) == pytest.approx(4e-9)
+    assert ramp.output_time(2e6) == pytest.approx(np.sqrt(8) * 1e-9)
+    assert ramp.output_time(0.25e6) == pytest.approx(8e-9)
+    assert ramp.output_time(16e6) == pytest.approx(1.5e-9)
+    with pytest.raises(ModelError):
+        ramp.output_time(-1e6)
+
+
+@pytest.mark.parametrize("change", [{"tau_core": -2e-9}, {"gm1": float("nan")}, {"threshold": 1.5},
+                                    {"charge": np.zeros((21, 12))}, {"c2": np.array([np.nan])},
+                                    {"output_delay": np.array([1e-9, -1e-9])}, {"load_pre": np.linspace(1, -1, 41)},
+                                    {"slew": np.array([1e6])}, {"r_pre": True}])
+def test_garbled_ramp_blocks_fail(change):
+    with pytest.raises(ModelError):
+        linear_ramp(**change)
+
+
+def test_ramp_delays_round_trip_and_garbled_files_fail(tmp_path):
+    write_ramp(linear_ramp(), tmp_path / "ramp.json", 27.0, {50e3: 19e-9, 12.5e3: 21e-9})
+    assert read_delays(tmp_path / "ramp.json") == (27.0, {50e3: 19e-9, 12.5e3: 21e-9})
+    text = (tmp_path / "ramp.json").read_text()
+    for name, garbled in (("nan", text.replace("1.9e-08", "NaN")), ("cut", text[:40]),
+                          ("negative", text.replace("1.9e-08", "-1.9e-08"))):
+        (tmp_path / f"{name}.json").write_text(garbled)
+        with pytest.raises(ModelError):
+            read_delays(tmp_path / f"{name}.json")
+    with pytest.raises(ModelError):
+        read_delays(tmp_path / "absent.json")
+
+
+# current when the low side opens
+
+@pytest.mark.parametrize("offset, expected", [(1e-3, -45e-3), (-2e-3, 15e-3), (0.0, -25e-3)])
+def test_opening_current_of_a_known_part(offset, expected):
+    # 1 A/us for the 20 ns ramp delay and the 5 ns control delay, and offset / 50 mOhm
+    assert opening_current(offset, 1e6, 20e-9) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [(np.nan, 1e6, 20e-9), ([], 1e6, 20e-9), (1e-3, 0.0, 20e-9),
+                                       (1e-3, 1e6, np.inf), (1e-3, 1e6, -20e-9)])
+def test_opening_current_refuses_garbled_input(arguments):
+    with pytest.raises(ModelError):
+        opening_current(*arguments)
+
+
+def test_advance_adds_to_the_count_and_clips_at_63():
+    pins, clipped = advanced_counts(np.array([10, 58, 60, 63]), 5)
+    assert np.array_equal(pins, [15, 63, 63, 63])
+    assert np.array_equal(clipped, [False, False, True, True])
+    assert not np.any(advanced_counts(np.array([63]), 0)[1])
+    for counts, advance in ((np.array([64]), 1), (np.array([10]), 16), (np.array([10.0]), 1), (np.array([10]), -1)):
+        with pytest.raises(ModelError):
+            advanced_counts(counts, advance)
+
+
+def test_opening_offsets_read_each_part_at_its_advanced_count():
+    table = np.tile(-np.arange(64.0) * 1e-4, (3, 1)) + np.array([[0.0], [1.0], [2.0]]) * 1e-3
+    offset, clipped = opening_offsets(table, np.array([32, 40, 60]), 4)
+    assert np.allclose(offset, [-36e-4, 1e-3 - 44e-4, 2e-3 - 63e-4])
+    assert np.array_equal(clipped, [False, False, True])
+    with pytest.raises(ModelError):
+        opening_offsets(table[:, :63], np.array([32, 40, 60]), 4)
+
+
+def test_opening_summary_in_both_orders():
+    currents = np.concatenate([np.full(900, -10e-3), np.full(99, 30e-3), [-50e-3]])
+    for order in (currents, currents[::-1]):
+        figures = summary(order)
+        assert figures["inside_pct"] == pytest.approx(90.0)
+        assert figures["mean"] == pytest.approx((900 * -10e-3 + 99 * 30e-3 - 50e-3) / 1000)
+        assert figures["p0.1"] == pytest.approx(-10e-3 - 40e-3 * 0.001, abs=1e-4)
+        assert figures["p99.9"] == pytest.approx(30e-3)
+    with pytest.raises(ModelError):
+        summary([1e-3, np.nan])
+
+
+def test_best_advance_takes_the_largest_worst_in_both_orders():
+    shares = {0: [50.0, 90.0, 80.0], 1: [70.0, 60.0, 75.0], 2: [99.0, 40.0, 99.0]}
+    assert best_advance(shares) == (1, 60.0)
+    assert best_advance(dict(reversed(shares.items()))) == (1, 60.0)
+    assert best_advance({3: [60.0], 2: [60.0]}) == (2, 60.0)
+    with pytest.raises(ModelError):
+        best_advance({})
+    with pytest.raises(ModelError):
+        best_advance({0: [50.0, np.nan]})
+
+
+def test_application_records_of_a_small_population(parameters):
+    temps = {-40.0: replace(parameters, temp=-40.0, i0=0.8 * parameters.i0), 27.0: parameters,
+             125.0: replace(parameters, temp=125.0, i0=1.4 * parameters.i0)}
+    delays = {temp: {12.5e3: 21e-9, 50e3: 19e-9, 200e3: 16e-9} for temp in temps}
+    figures = application(temps, delays, Population(200, 1))
+    assert figures["application_room_1a_us_ramp_delay_ns"] == pytest.approx(19.0)
+    assert 0 <= figures["application_best_k_1a_us"] <= 15
+    assert figures["application_k15_clip_pct"] >= figures["application_k0_clip_pct"]
+    # advance lowers the trip, so the mean current rises with k
+    assert figures["application_room_1a_us_k8_mean_ma"] > figures["application_room_1a_us_k0_mean_ma"]
+    del delays[125.0][50e3]
+    with pytest.raises(ModelError):
+        application(temps, delays, Population(200, 1))
