@@ -45,6 +45,8 @@ let arrival = 10u * 1.05 / supply
 set arrival = "$&arrival"
 alter vsweep dc = $trip
 alter vstep dc = -10m
+* the operating point takes vdd's dc value, so it is set to the ramp's start
+alter vdd dc = 0
 tran 5n 12u 0 20n
 meas tran out_v find v(out) at=$arrival
 meas tran ready_v find v(ready) at=$arrival
