@@ -233,6 +233,55 @@ The findings below led to the centred trim, the power-up check and the enable wi
        datasheet tells the integrator to gate the bench source with en.
      - enable bench (off_current row, ibias pin figures); datasheet
 
+The plan's part on reverse current in the application was then read by one more reviewer, by hand arithmetic,
+before the faster ramp response and the trip advance were built. Its findings, and what was built for each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - major
+     - The estimate sqrt(2 C dV / (gm1 slope)) misses the measured law: the delay fell only 2.0 to 2.3 times over
+       a 16-fold slope, because the clamp softens below its knee and pre crosses the stage-2 trip slowly.
+     - The clamp is no longer in the path near the trip: a resistor on pre makes it linear there, and stage 2
+       compares mirrored currents on a light node. The model writes the delay from block simulations of pre's
+       impedance, the core's lag and the stage-2 currents, and is compared with the plain-ramp deck.
+     - ramp bench (ramp_delay row at every corner); the model bench's ramp figures (datasheet, Model)
+   * - V2
+     - major
+     - The plan's three levers (clamp distance, pre's capacitance, gm1) are each limited by a row and together
+       reach about 28 to 36 ns against 30 ns.
+     - Each lever was run alone and none reached 30 ns; the structural change was built (design notes, item 33).
+       The clamp, supply and step rows stay met.
+     - ramp_delay, clamp_margin, clamp_ripple, supply and step_typ rows
+   * - V3
+     - major
+     - Trimming each corner at its own temperature hides the drift, while the product trims once at 27 C.
+     - The application bench trims at 27 C with the corner's process and supply, then runs at the corner's
+       temperature. The model gives the share of 100,000 parts inside plus or minus 20 mA, drift included.
+     - app bench (app_reverse and app_early rows at every corner, nominal devices); model records
+   * - V4
+     - major
+     - A change of k across the major carry toggles all six pins, and skewed edges pass through count 0 or 63.
+     - advance is registered, so k reaches the pins from one clock edge. A transistor transient runs the 31-to-32
+       change with the pins 1 ns apart in the worst order. It gives a false out edge with the input 1 mV from
+       the trip, also with no skew at all, so k may change only while the low side is off, and out is not used
+       for the settling time after a change.
+     - logic bench (advance_timing case); advance bench (advance_settle row); datasheet
+   * - V5
+     - minor
+     - With k = 15 a part at a high fuse count gets less advance than asked, and the verify step fails unless
+       advance is 0.
+     - The sum stops at count 63 and the datasheet says which counts clip. The tester holds advance at 0, and
+       the search and the check leave k out.
+     - logic bench (advance_clip, advance_search, advance_check, reset_fuses cases); trim procedure
+
 Fourth round
 ------------
 

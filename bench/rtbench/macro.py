@@ -29,10 +29,16 @@ def corner():
 class Macro:
     """The whole macro in its bench fixture, in one ngspice session (one mismatch sample)."""
 
-    def __init__(self, run, ramp="", drive="buffers"):
-        """drive is "buffers" (sg13g2_buf_1 on every trim pin) or "direct" (the code sources through 1 Ohm)."""
+    def __init__(self, run, ramp="", drive="buffers", source=None):
+        """drive is "buffers" (sg13g2_buf_1 on every trim pin) or "direct" (the code sources through 1 Ohm).
+
+        source, when given, is netlist text that drives node ramp in place of the ramp source and the servo, such
+        as a power stage; vsweep stays in series with it for the trim and the trip, and offsets() is not available.
+        """
         if drive not in ("buffers", "direct"):
             raise ValueError(f"unknown trim drive {drive!r}")
+        if source is not None and ramp:
+            raise ValueError("a source replaces the ramp, so give one or the other")
         self.vdd = run["vdd"]
         self.temp = run["temp"]
         self.folder = run["folder"]
@@ -46,10 +52,10 @@ class Macro:
             f".include {ROOT / 'bench/code.spice'}",
             f".include {ROOT / f'bench/trim_{drive}.spice'}",
             "vsweep inps ramp dc 0",
-            f"vramp ramp servo dc 0 {ramp}",
-            "eservo servo 0 level xdut.pre 0",
-            "vlevel level 0 dc 0",
+            *([f"vramp ramp servo dc 0 {ramp}", "eservo servo 0 level xdut.pre 0", "vlevel level 0 dc 0"]
+              if source is None else [source]),
         ])
+        self.servo = source is None
         self.settings = {}
         self.spice.circuit(self.text)
         self.settle()
@@ -165,6 +171,8 @@ class Macro:
         run at ss_cold, and nodesets taken with the input at 0 V did so at every count for a sample whose
         untrimmed offset held pre on a clamp.
         """
+        if not self.servo:
+            raise MeasureError("offsets need the servo, which a source replaces")
         self._set("level", f"alter vlevel dc={level:.9g}")
         differential = []
         with self._servo():

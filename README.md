@@ -22,10 +22,11 @@ at tt, from the model records).
                                                                v             |
           +-------------------------------------+    +-------------------+   |
   inp --->| rt_preamp (hv PMOS pair, folded     |    | rt_stage2 (pre    |   |
-  inn --->| cascode, PMOS mirror)          pre  |--->| clamps, PMOS CS,  |-------> out -> sg13g2_buf_1
-          |        foldp   foldn                |    | inverter, out     |   |
-          | rt_trimdac (fixed folding sources,  |    | high while ready  |   |
-          | 64 units, centring unit, switches)  |    | is low)           |   |
+  inn --->| cascode, PMOS mirror)          pre  |--->| clamps and load,  |-------> out -> sg13g2_buf_1
+          |        foldp   foldn                |    | mirror comparison,|   |
+          | rt_trimdac (fixed folding sources,  |    | inverters, out    |   |
+          | 64 units, centring unit, switches)  |    | high while ready  |   |
+          |                                     |    | is low)           |   |
           | rt_core (drawn)                     |    +-------------------+   |
           +-------------------------------------+<---------------------------+
                ^ trim5..trim0 (two's complement, from the fuses through rt_trimctl)
