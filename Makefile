@@ -38,12 +38,13 @@ typical: setup all
 signoff: setup all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# the codes and model pictures read the last `make signoff` run
+# the codes, application and model pictures read the last `make signoff` run
 figures: setup all
 	signoff sim signoff/rintrim.toml delay --corner tt --at temp=-40,0,27,85,125 --at vdd=1.05,1.32 -j 8 \
 		--out build/figures/delay_temp > build/figures_delay.log
 	$(PYTHON) doc/figures/plot_delay.py build/figures/delay_temp
 	$(PYTHON) doc/figures/plot_codes.py
+	$(PYTHON) doc/figures/plot_application.py
 	$(PYTHON) doc/figures/plot_model.py
 	$(PYTHON) doc/figures/plot_layout.py build/layout/rt_core.gds
 	$(PYTHON) doc/make_results.py --run "signoff run signoff/rintrim.toml"
