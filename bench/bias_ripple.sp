@@ -8,8 +8,13 @@ vsweep inps 0 dc -10m
 bripple 0 ibias i = 0.2*v(benchscale)*iptat*(temper+273.15)/300.15*sin(6.283185307e6*time)
 
 .control
+* the transient around the ibias pin stopped with a time step too small at tt under the default truncation-error
+* tolerance; a tighter one lets it finish
+option trtol=1
 * 3 % to 60 % of the bench current in 100 us, below every falling threshold and above every rising one that
 * the threshold row allows (0.7 uA is 50 % of the bench current at ss_cold)
+* the operating point takes the dc value, so it is set to the ramp's start
+alter vbenchscale dc = 0.03
 alter @vbenchscale[pwl] = [ 0 0.03 100u 0.6 ]
 save ready benchscale ibias half benchref
 tran 2n 100u 0 50n

@@ -7,12 +7,19 @@
 Xinput mirror pre input_source vdd sg13_lv_pmos w=2u l=0.4u $ w/l of 5 lifts the trip to about 0.6 v at ss, 125 c, on 0.8 um2 of gate
 Xinput_switch input_source ready_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ under 1 mv at 2 ua, so the stage-2 trip moves little
 Xmirror_diode mirror mirror vss vss sg13_lv_nmos w=1u l=0.5u $ small, so the mirror node settles in about 1 ns
+* the mirror gate is grounded while ready is low, so the mirror output does not leak from s2o, which the reference
+* mirror then holds at vdd (0.45 ua at ff and 125 c with en low, from the input device's own leakage)
+Xmirror_off mirror ready_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, about 0.3 ff on the mirror node
 Xmirror_out s2o mirror vss vss sg13_lv_nmos w=1u l=0.5u m=2 $ 4 ua at the trip; twice the input current halves the slew time of s2o
-Xreference_diode reference reference vdd vdd sg13_lv_pmos w=1u l=0.5u $ same size as xmirror_diode keeps s2o light
-Xreference_sink reference_sink vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, the replica's current
-* the sink is cut while bias good is low, because its long nmos leaks about 0.5 ua at zero gate drive at ff and 125 c
-Xreference_switch reference bias_good reference_sink vss sg13_lv_nmos w=1u l=0.13u $ a few mv at 2 ua, in the sink, where it moves no mirror
-Xreference_out s2o reference vdd vdd sg13_lv_pmos w=1u l=0.5u m=2 $ 4 ua, balances xmirror_out where xinput carries the replica current
+Xreference_diode reference reference reference_source vdd sg13_lv_pmos w=1u l=0.5u $ same size as xmirror_diode keeps s2o light
+Xreference_sink reference vbn vss vss sg13_lv_nmos w=8u l=4u $ nu, the replica's current
+Xreference_out s2o reference reference_out_source vdd sg13_lv_pmos w=1u l=0.5u m=2 $ 4 ua, balances xmirror_out where xinput carries the replica current
+* the diode is cut from vdd while bias good is low, because the sink's long nmos leaks about 0.5 ua at zero gate
+* drive at ff and 125 c. The sink then pulls the mirror gate low and xreference_out holds s2o high, the state of an
+* input above the trip, which keeps out high through a supply dip until ready falls. A switch in the sink instead
+* left s2o to the input device in a dip to 0.5 V at ss_cold, and out fell to 10 % of vdd before ready did.
+Xreference_switch reference_source bias_good_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ as xinput_switch, under 1 mv at 2 ua
+Xreference_out_drop reference_out_source vss vdd vdd sg13_lv_pmos w=8u l=0.13u m=2 $ always on, the same drop at 4 ua
 Xlinear pre level vss rppd w=0.5u l=136u $ 70 kohm, a gain of about 11 on pre; larger values slow the ramp response by r times the 60 ff on pre
 
 * level replica
