@@ -196,17 +196,18 @@ units, so i0 is idac / 63.
    * - Centring shift at code 0, tt, ss_cold, ss_hot, ff_hot
      - 0.161, 0.119, 0.228 and 0.228 mV (0.499, 0.500, 0.499 and 0.473 step)
    * - Worst residual of 30 samples, tt and ss_cold
-     - 0.161 mV and 0.166 mV
+     - 0.217 mV and 0.195 mV
    * - Model, share of 100,000 parts above 0.4 mV
-     - 0.006 % (0.381 % without centring)
+     - 0.211 % (4.08 % without centring)
    * - Model, 99.99th percentile of the residual
-     - 0.362 mV (0.549 mV without centring)
+     - 0.506 mV (0.632 mV without centring)
 
-These come from ``signoff sim`` runs of the codes bench (nominal devices) and the trim bench (30 samples) on the
-extracted core with rt_bias and rt_stage2 schematic, and from the model bench at tt, made while the modes were
-built. The results table holds the clean-clone figures. Thermometer-coded upper segments would bring the share
-above 0.4 mV to 0 and the 99.99th percentile to 0.304 mV, and units of twice the area to 0.001 % and 0.311 mV.
-The binary segments stay, because they already leave fewer than 1 part in 10,000 above 0.4 mV.
+The centring shifts come from ``signoff sim`` runs of the codes bench (nominal devices) on the extracted core
+with rt_bias and rt_stage2 schematic, made while the modes were built. The worst residuals and the model's
+figures come from the clean-clone run of e4464cb. The model's tail is now set by the decision noise, 150 uV rms
+at tt since the second stage gained its resistive load, rather than by the major carry: thermometer-coded upper
+segments would bring the share above 0.4 mV only to 0.189 % and units of twice the area to 0.175 %. The binary
+segments therefore stay. The transistor benches decide without noise.
 
 Enable and the safe state
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -397,19 +398,20 @@ wait is bounded at 64 cycles from the start or check edge (32 us at 2 MHz, above
 2.6 us). A search that times out ends with saturated and done, and a check with check_fail and done, so a
 missing bias fails the check.
 
-In the model's population of 100,000 parts trimmed at 27 C, no good part fails the check at -40, 27 or 125 C,
-with a least margin of 1.46 steps. The check finds a missing bias, an output stuck either way and an open
-32-unit segment every time, an offset moved by 6 steps in 83 to 92 % of parts and an open 16-unit segment in 18
-to 26 %. It hardly finds an open segment of 4 units or fewer or a doubled DAC reference, which move the trip by
-less than the window. A fixed window of 8 counts also fails no good part, but finds an offset moved by 6 steps
-in only 2 to 5 % of parts. The table Check window from the model gives every window considered. On transistors,
-the worst of the drift bench's 30 samples drifts 3.10 steps at -40 C at code -9, where W is 6. The check has run
+In the model's population of 100,000 parts trimmed at 27 C, of which 99,991 land within 0.5 mV, no good part
+fails the check at -40, 27 or 125 C, with a least margin of 0.50 steps. The check finds a missing bias, an
+output stuck either way and an open 32-unit segment every time, an offset moved by 6 steps in 74 to 93 % of
+parts and an open 16-unit segment in 30 to 37 %. It hardly finds an open segment of 4 units or fewer or a
+doubled DAC reference, which move the trip by less than the window. A fixed window of 8 counts also fails no
+good part, but finds an offset moved by 6 steps in only 0 to 9 % of parts. The table Check window from the model gives every window considered. On transistors,
+the worst of the drift bench's 30 samples drifts 5.13 steps at -40 C at code 15, where W is 8 (clean-clone run of
+e4464cb). The check has run
 in the logic bench and the model, and on transistors in the co-simulation (table below).
 
 A fuse count within W of count 0 or 63 is checked on one side only: counts 0 to 10 (codes -32 to -22) by the
 decision at F + W + 1 alone, and counts 53 to 63 (codes 21 to 31) by the decision at F - W alone. An out stuck
-on the tested side passes at those counts. None of the model's 100,000 trimmed parts lies there (their counts
-span 15 to 51), so the loss of coverage concerns only parts far out in the offset distribution.
+on the tested side passes at those counts. One of the model's 99,991 good parts lies there (the good parts'
+counts span 16 to 54), so the loss of coverage concerns only parts far out in the offset distribution.
 
 start must be held low in the field. A start edge after the fuses are blown replaces the fuses' code with a
 search on whatever the inputs carry.
@@ -442,6 +444,104 @@ The co-simulation runs rt_trimctl in Verilator through d_cosim against the whole
 ready taken from the macro's own pin (rows check_cosim_pass, check_cosim_above and check_cosim_below, the clean-clone
 run of b6c41c4). The trip at each code is read from a 1 mV/us ramp after the check.
 
+
+Application
+-----------
+
+In a DCM buck converter what counts is the inductor current when the low side opens. The application bench runs
+the macro in a behavioural power stage with 3.3 V in, 1.0 V out, a 50 mOhm low-side switch with its body diode,
+a 1 A peak, 2 ns of dead time and 5 ns from out rising to the low side opening. The sense switch passes the
+switch node to inp only while the low side is on, and the controller ignores out for 50 ns after the low side
+turns on. The macro is trimmed by the controller's search at 27 C with the corner's process and supply and then
+runs at the corner's temperature, so the drift from 27 C is inside the figures. The bench runs on nominal
+devices.
+
+.. figure:: figures/application.png
+
+   Current when the low side opens against the inductor current's slope at the four corners, with the trip
+   advance k = 3 and with k = 0 (application bench). Negative is reverse current.
+
+The delay on the ramp, from inp crossing the trip to out crossing half the supply, is 17 to 25 ns at 1 A/us (50
+mV/us at the input), against 42 to 52 ns before the second stage gained its resistive load. With the delay and the
+control delay, 18 to 32 mA of reverse current remains at 1 A/us with k = 0. The trip advance k moves the trip k
+steps below 0 V, so the low side opens earlier. The step is PTAT while the delay is longest at ss_cold, so a count
+is worth 4.8 mA at ss_cold and 9.6 mA at ff_hot, and k = 3 is the one advance that keeps every corner within plus
+or minus 20 mA at 1 A/us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current when the low side opens, k = 0 / k = 3
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 0.25 A/us
+     - -5.9 / +13.3 mA
+     - -10.4 / +3.7 mA
+     - -7.9 / +19.3 mA
+     - -1.1 / +27.8 mA
+   * - 1 A/us
+     - -23.9 / -4.9 mA
+     - -31.6 / -17.7 mA
+     - -29.0 / -1.9 mA
+     - -18.0 / +10.8 mA
+   * - 4 A/us
+     - -84.7 / -66.0 mA
+     - -92.1 / -78.9 mA
+     - -101.8 / -75.5 mA
+     - -80.1 / -51.6 mA
+
+These come from the clean-clone run of e4464cb. The trim at 27 C ends at code 2 at tt and ff_hot and at code 1
+at ss_cold and ss_hot.
+
+The advance that keeps the opening within plus or minus 20 mA depends on the slope and the corner. The table
+gives, for each, the values of k that do so on nominal devices (application bench with every k from 0 to 15,
+``signoff sim`` at each corner on e4464cb).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slope
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Every corner
+   * - 0.25 A/us
+     - 0 to 4
+     - 0 to 6
+     - 0 to 3
+     - 0 to 2
+     - 0 to 2
+   * - 1 A/us
+     - 1 to 6
+     - 3 to 10
+     - 1 to 5
+     - 0 to 3
+     - 3
+   * - 4 A/us
+     - 11 to 15
+     - 15
+     - 10 to 13
+     - 7 to 10
+     - none
+
+At 4 A/us no single k serves every corner, and at ss_cold only k = 15 does, with -19.9 mA. The nominal parts'
+fuse counts are 33 and 34, so none of these clip.
+
+For a population, the model draws 100,000 parts, trims each at 27 C with the centred search and its decision
+noise, and takes each part's offset at -40 C, 27 C and 125 C at its fuse count plus k, with the model's delay on
+the ramp at tt. With k = 3 at 1 A/us, 86.3 %, 100 % and 80.7 % of the parts open within plus or minus 20 mA at
+-40 C, 27 C and 125 C. At 125 C the 0.1 and 99.9 percentiles are -29.7 and +47.2 mA, set by the drift of
+mismatch after the trim at 27 C (Model records).
+
+advance is sampled on clk, and k reaches all six trim pins on one clock edge. It may change only while the low
+side is off, and out must be ignored for 100 ns after a change. The advance bench steps the count from 31 to 32
+and back with the pins 1 ns apart in the worst order: pre settles within 1 mV in 30 to 60 ns (advance bench), but with the input
+1 mV beside the trip out gives a false edge, and it still does with no skew, because each DAC segment is briefly
+off on both sides while it is steered. A part whose fuse count plus k passes 63 is held at count 63 with no flag;
+with k = 15 those are fuse counts 49 and above, and with k = 3 counts 61 and above.
 
 Trim controller
 ---------------
@@ -517,16 +617,17 @@ own LVS step fails as installed and is not run.
    * - Figure
      - Value
    * - Cells
-     - 537
+     - 630
    * - Routing violations
      - 0
    * - Setup slack, slow and fast
-     - 6.19 ns and 7.30 ns
+     - 5.34 ns and 6.83 ns
    * - Hold slack, slow and fast
-     - 0.565 ns and 0.175 ns
+     - 0.621 ns and 0.194 ns
 
-These come from ``python3 flow/run.py`` on the controller with the self-test, run by hand on 2026-12-23 before
-the clean-clone run. check and ready are asynchronous inputs and the fuses are static, so none of them is timed. The slow Liberty of the PDK is at
+These come from the flow bench in the clean-clone run of e4464cb, on the controller with the self-test and the
+trip advance. The advance's adder sits between the count and the code pins, so the pins can glitch for a
+fraction of a nanosecond after the clock edge that changes k. check and ready are asynchronous inputs and the fuses are static, so none of them is timed. The slow Liberty of the PDK is at
 1.08 V and 125 C, which is close to but above the macro's 1.05 V minimum.
 
 Model
@@ -557,5 +658,53 @@ well past pre's pole, from .noise.
      - Gaussian, independent for every vote
 
 The model bench compares the model with the whole macro's trip points at all 64 codes, and trims a fixed-seed
-population of 100,000 parts by the controller's search, with its majority vote and the decision noise. Records
+population of 100,000 parts by the controller's search, with its majority vote and the decision noise.
+
+The delay on a ramp is modelled from the second stage's equations. The input drives gm1 through the core's own
+first-order lag. pre is a node of capacitance C_pre loaded by rt_stage2's resistor and clamps, taken as their dc
+current against pre, and by the core's output conductance. s2o is a node whose capacitance varies with its level,
+charged by the mirrored input current less the reference, as tabulated from dc sweeps of the stage with s2o
+held, so its soft rails are in the table. out follows s2o through the inverter with a delay that depends on
+s2o's slope. Every parameter comes from block simulations in the model bench at the corner it runs, and the
+equations are integrated by scipy for a ramp from 50 mV below the trip, as in the ramp bench. The plain sum of
+the three time constants is printed beside it.
+
+The model's delay and the plain-ramp deck's, in ns, the model first, with the model's linear sum of time
+constants (model bench and ramp bench, nominal devices; tt from the clean-clone run of e4464cb, the other corners
+from ``signoff sim model`` on the same commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 200 mV/us
+     - 50 mV/us
+     - 12.5 mV/us
+     - Linear sum
+   * - tt
+     - 16.8 / 16.0 (+5 %)
+     - 18.9 / 19.0 (-1 %)
+     - 20.9 / 21.2 (-1 %)
+     - 17.8
+   * - ss_cold
+     - 21.5 / 17.4 (+24 %)
+     - 26.5 / 24.7 (+7 %)
+     - 33.2 / 30.9 (+7 %)
+     - 22.9
+   * - ss_hot
+     - 20.5 / 20.2 (+2 %)
+     - 23.5 / 23.5 (0 %)
+     - 26.6 / 26.8 (-1 %)
+     - 20.1
+   * - ff_hot
+     - 15.4 / 15.9 (-3 %)
+     - 16.7 / 17.2 (-3 %)
+     - 17.9 / 18.3 (-2 %)
+     - 15.7
+
+The model agrees within 7 % except at ss_cold and 200 mV/us, where the transistors' pre reaches the trip about
+3 ns sooner than the model's, whose clamp curve is a dc one and whose gm1 is linear. The delay on a ramp is now
+nearly independent of the slope, about 1.3 times from 200 to 12.5 mV/us, because the chain is linear near the
+trip. At tt the model bench reads pre's gain as 15.2, its capacitance as 106 fF and its time constant as 9.4 ns,
+with 2.3 ns in the core and 6.2 ns on s2o. Records
 too long for CI come from the model (``make model-records``) and are kept in the model records document.

@@ -468,9 +468,90 @@ Four faults were met on the way to attempt 3, each found by a bench and fixed be
 - The input branch has no current limit, so with out low it draws several uA more than at the trip. A PMOS limit
   in the input and replica branches cut the supply by 5 uA but moved the trip by 0.39 mV at 125 C, so it was not
   kept. The supply at tt is 75.2 uA with out low, against 80.
-- The new reference sink leaked about 1 uA with en low at ff_hot (off current 1.44 % of the running current). An
-  NMOS switch driven by bias good now cuts it, and the off current is 0.61 %.
+- The new reference sink leaked about 1 uA with en low at ff_hot (off current 1.44 % of the running current).
+  Item 38 gives how it is cut.
 
 The plan expected the three levers together to give about 3.5 times. With the resistive load in place, pre's
 capacitance (about 100 fF at tt by an ac run of its impedance, a fifth of it the damping capacitors) is the
 largest term left.
+
+34. Decision noise after the resistive load
+-------------------------------------------
+
+With 70 kOhm on pre, the chain is flat to about 17 MHz near the trip, where the old pre node integrated. The
+model's decision noise, the input-referred noise from one over the search time to past pre's pole, rose from 50
+to 150 uV rms at tt (131 and 171 uV rms at -40 C and 125 C; ``make model-records`` on e4464cb). This is the price
+of the faster ramp response, and it is about half a step. The check window was run again on those parameters
+(``python3 model/check.py build/model_records/sim``): the chosen window W = 3 + floor(3 \|c\| / 8) still fails
+no good part at -40, 27 or 125 C, and the model's trim yield within 0.5 mV at tt stays above 99.9 %. The
+model's share of parts above 0.4 mV after the centred trim rose from 0.006 % to 0.21 %, and the carry repairs
+would now change it little (0.18 and 0.19 %, model bench in the clean-clone run of e4464cb).
+
+35. A change of the trip advance near a crossing
+------------------------------------------------
+
+The advance bench steps the count from 31 to 32 and back with the six trim pins 1 ns apart in the order that
+passes through count 0 or 63, with the input 1 mV beside both trips. out gives a full false edge in three of the
+four cases at tt, ss_hot and ff_hot and in two at ss_cold, and it still does with no skew at all (runs by hand
+on a scratch configuration at tt with skews of 0.3, 0.1 and 0 ns). Each DAC segment's two steering switches
+are driven one from the pin and one through an inverter, so a segment is briefly off on both sides, and the kick
+when it reconnects reaches pre, which the new stage 2 follows quickly. This was read from the netlist and not
+confirmed inside the DAC. With the input 5 mV away the change was clean at tt but not at ff_hot. A
+make-before-break drive of the steering switches would change the drawn core, so it was not made. The datasheet
+instead requires k to change only while the low side is off and out to be ignored for the settling time, which
+the advance bench bounds (34 to 60 ns for pre to settle within 1 mV).
+
+36. Application bench
+---------------------
+
+A second transient in one ngspice session left the power stage's low side off, because the XSPICE controller's
+digital nodes keep the event times of the run before. The bench therefore loads the circuit again, with its
+nodesets, before every transient, and finds all its trip points before the first one. ngspice's show command
+crashed the shared library and is not used. A first cut took about 160 CPU-seconds a corner, spent in the
+transistor models at the switching edges rather than on the ramps; a 10 ns largest time step, which moves the
+current at the opening by less than 0.05 mA, brings it to 110 to 121 s.
+
+With one advance at every corner the window is narrow: at 1 A/us the current at the opening lies inside
+plus or minus 20 mA at tt for k of 1 to 6, at ss_hot for 1 to 5, at ss_cold for 3 to 10 and at ff_hot for 0 to
+3 (``signoff sim`` with every k on e4464cb), so only k = 3 fits all four, with 2.3 mA to spare at ss_cold. On
+48838b6, whose trim landed one count higher at three corners, the same k left 1.3 mA to spare at ff_hot, so the
+margin is set by where the trim falls within its step. The step is PTAT while the delay on the ramp is
+longest at ss_cold, so a count moves the opening by 4.8 mA at ss_cold and 9.6 mA at ff_hot.
+
+37. Model of the delay on a ramp
+--------------------------------
+
+A fixed delay from s2o to out, measured on a step, left the model 20 % short at 12.5 mV/us: the inverter on
+s2o, with its weak PMOS, is a slow amplifier at its threshold, and takes 1.1 ns on a step but 4.0 ns at
+12.5 mV/us. The model now takes that delay against s2o's slope from short block transients. s2o's capacitance
+is 22.8 fF at the inverter's threshold, from its Miller effect, and 13.9 fF lower down, so the model takes it
+against the level from five impedance points. The fastest of the held-s2o drives first ended 60 mV past the
+threshold, which overstated the delay at 200 mV/us; they now run on to vdd. At ss_cold and 200 mV/us the model
+still reads 24 % above the deck (21.6 against 17.4 ns): the transistor pre reaches the trip about 3.3 ns sooner
+than the model's, whose clamp curve is dc and whose gm1 is linear. Every other corner and slope agrees within
+7 %.
+
+38. Supply dips with the new second stage
+-----------------------------------------
+
+The first cut of the leak fix, an NMOS switch in the reference sink driven by bias good, passed the off-current
+row at ff_hot, and the wake bench was then run only at tt and ff_hot. The clean-clone run of e0bb76b found the
+wake rows at ss_cold. In a dip to 0.6 V or 0.5 V bias good falls 10 to 20 ns before ready, pre collapses and the
+input device pulls s2o low, and with the sink cut the reference mirror no longer held s2o up, so out fell to 31 %
+and 10 % of vdd before ready forced it high. A switch driven by en instead, or PMOS switches on both mirror
+sources driven by an inverted en, or a preset of s2o, each left out below 90 % at ss_cold, either in the dips or
+on the supply ramp from 0.46 V, because every such switch is weak at 0.5 V at ss_cold (runs by hand with
+``signoff sim wake`` at ss_cold). What holds is the reverse: the PMOS switch cuts the reference diode alone from
+vdd while bias good is low, so the sink pulls the mirror gate to 0 V and the output device holds s2o at vdd, the
+state of an input above the trip. An always-on PMOS of twice the width gives the output device the same drop. With
+en low that path then leaked 0.45 uA into the mirror output device at ff_hot, whose gate the input device's own
+leakage lifted to 70 mV, so a minimum NMOS grounds the mirror gate while ready is low. The off current is 0.73 %
+at ff_hot, and the supply row of the wake bench reads 98.0 % at ss_cold (``signoff sim`` on e4464cb).
+
+The same runs showed that the wake and rippled-ramp benches stopped with a time step too small at the ibias pin
+at a corner that moved from one netlist to the next (ss_cold, ff_hot or tt). A truncation-error tolerance of 1 in
+place of ngspice's 7, set in those two decks, lets every corner finish, while a 50 fF pin capacitance did not.
+They also started each transient from an operating point at the sources' dc values, with en high and the full
+bench current, so the first wake followed only 0.2 us of off state; the dc values are now set to the levels at
+0 s. That changed no figure at the printed digits. The power-up bench started its vdd ramp from a running
+operating point in the same way and now starts from 0 V.

@@ -191,8 +191,9 @@ The findings below led to the centred trim, the power-up check and the enable wi
      - The search leaves 0 to 1 step, and the major carry's step varies with a sigma near a third of a step.
        One draw of 30 gave 0.388 mV behind a carry step of 0.476 mV.
      - The centring unit raises Vos by half a step during the search, so the residual lies in (-s/2, s_F - s/2].
-       The model gives 6 parts in 100,000 above 0.4 mV with the binary segments, below 1 in 10,000, so the carry
-       was not repaired (design notes, item 19).
+       The model gave 6 parts in 100,000 above 0.4 mV with the binary segments, so the carry was not repaired
+       (design notes, item 19). Since the resistive load on pre the share is 0.21 %, set by decision noise, which
+       neither repair changes much (design notes, item 34).
      - rows residual_27c and residual_centred; residual_centred_cold (printed); the model bench's residual tail
    * - U3
      - major

@@ -155,8 +155,30 @@ faults, while single fuse-bit errors are found by fuse_error at any temperature.
 
 A fuse count within W of count 0 or 63 is checked on one side only: counts 0 to 10 (codes -32 to -22) by the
 decision at F + W + 1 alone, and counts 53 to 63 (codes 21 to 31) by the decision at F - W alone. An out stuck
-on the tested side passes there. No part of the model's population of 100,000 is trimmed to such a count (their
-counts span 15 to 51), so this costs coverage only on parts far out in the offset distribution.
+on the tested side passes there. One of the model's 99,991 good parts is trimmed to such a count (the good
+parts' counts span 16 to 54), so this costs coverage only on parts far out in the offset distribution.
 
 start must be held low in the field. A start edge after the fuses are blown replaces the fuses' code with a
 search on whatever the inputs carry, and with the converter switching that search has no meaning.
+
+Trip advance
+------------
+
+In the application the converter's controller drives advance[3:0] with a count k that is added to the fuses'
+count on the trim pins, stopping at count 63. Each count lowers the trip by one step, so the low side opens k
+steps earlier, which offsets the comparator's delay on the ramp and the control delay. The tester holds advance
+at 0, and the controller leaves k out while a search or a check runs, so neither the search, the verify step nor
+a field check sees it.
+
+k is chosen for the converter's slope, that is its output voltage over its inductance, and its low-side
+resistance. The current left when the low side opens is about -(delay + control delay) times the slope, plus k
+steps over the resistance. With 50 mOhm, 1 A/us and 5 ns of control delay, k = 3 keeps the opening within plus
+or minus 20 mA at every corner on nominal devices (application bench), and within that window for 81 to 100 %
+of the model's trimmed parts from -40 C to 125 C. The datasheet gives the best k against slope. A slope four
+times steeper needs 7 to 15 counts depending on the corner, with no one k for all four, and one four times
+shallower needs 0 to 2. Parts whose fuse count
+plus k passes 63 get less advance than asked; with k = 15 those are fuse counts 49 and above.
+
+advance is sampled on clk, so a change of k reaches all six pins on one clock edge. It must change only while
+the low side is off, and out must be ignored for 100 ns afterwards. A change across the major carry can give a
+false out edge with the input near the trip, even with all pins switching together (datasheet, Application).
