@@ -91,8 +91,8 @@ def simulate(top, folder):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} not found")
     image = folder / f"{top}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image),
-                               str(BENCHES / f"{top}.sv"), str(RTL)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(BENCHES), "-s", top,
+                               "-o", str(image), str(BENCHES / f"{top}.sv"), str(RTL)],
                               capture_output=True, text=True, timeout=COMPILE_SECONDS)
     (folder / f"{top}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.exists():

@@ -8,6 +8,7 @@ from scipy.integrate import solve_ivp
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
+from .blocks import rising_crossing
 from .parameters import ModelError
 
 # the plain-ramp deck starts every ramp 50 mV below the trip, the level of a 1 A peak through 50 mOhm
@@ -73,19 +74,7 @@ def shunt(frequency, impedance):
 def crossing_delays(time, drive, output, threshold, level):
     """Time from drive rising through threshold to output rising through level."""
     time = _rising("time", time)
-    drive, output = (_finite(name, values) for name, values in (("drive", drive), ("output", output)))
-    if drive.shape != time.shape or output.shape != time.shape:
-        raise ModelError("a transient needs one drive and one output value a time point")
-    moments = []
-    for values, mark in ((drive, threshold), (output, level)):
-        above = values > mark
-        hits = np.nonzero(~above[:-1] & above[1:])[0]
-        if hits.size == 0:
-            raise ModelError(f"no rising crossing of {mark:g}")
-        index = hits[0]
-        moments.append(time[index] + (mark - values[index]) * (time[index + 1] - time[index])
-                       / (values[index + 1] - values[index]))
-    return float(moments[1] - moments[0])
+    return rising_crossing(time, output, level) - rising_crossing(time, drive, threshold)
 
 
 @dataclass(frozen=True, eq=False)

@@ -88,35 +88,7 @@ module tb_advance;
     end
 
     // check bookkeeping
-    string case_name;
-    int    case_checks;
-    int    case_failures;
-    int    checks = 0;
-    int    failures = 0;
-
-    task automatic begin_case(input string name);
-        case_name = name;
-        case_checks = 0;
-        case_failures = 0;
-    endtask
-
-    function automatic bit passed(input bit ok);
-        case_checks++;
-        checks++;
-        if (!ok) begin
-            case_failures++;
-            failures++;
-        end
-        return ok;
-    endfunction
-
-    task automatic fail(input string detail);
-        $display("fail %s %s", case_name, detail);
-    endtask
-
-    task automatic end_case;
-        $display("case %s checks=%0d failures=%0d", case_name, case_checks, case_failures);
-    endtask
+    `include "case_checks.svh"
 
     // One run from its input rising at a falling edge, watched on every rising edge until done. The pins
     // must carry the fuses while it waits for ready, and its counts are kept in order with their lengths.

@@ -1,6 +1,5 @@
 """Current at the low side's opening against slope at the four corners, from a signoff run's application bench."""
 import argparse
-import datetime
 import re
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plot
 from matplotlib.ticker import NullFormatter
+from plot_codes import stamp
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -62,9 +62,7 @@ def main():
     axes.set_title("rintrim in a DCM buck, 50 mOhm, trimmed at 27 C, nominal devices", fontsize=9)
     axes.legend(fontsize=6, ncol=2)
     axes.grid(alpha=0.3)
-    made = datetime.datetime.fromtimestamp(folder.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
-    name = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-    figure.text(0.01, 0.01, f"run: signoff run signoff/rintrim.toml, {name}, {made}", fontsize=6)
+    stamp(figure, folder)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/figures/application.png")
     print(f"plotted {folder}")
