@@ -20,7 +20,7 @@ xdrive2 trim2 code2 vdigital 0 sg13g2_buf_1
 xdrive1 trim1 code1 vdigital 0 sg13g2_buf_1
 xdrive0 trim0 code0 vdigital 0 sg13g2_buf_1
 
-xcore vdd 0 inp inn pre vbp vbpc vbnc vbn idac 0 trim5 trim4 trim3 trim2 trim1 trim0 rt_core
+xcore vdd 0 inp inn pre foldp vbp vbpc vbnc vbn idac 0 trim5 trim4 trim3 trim2 trim1 trim0 rt_core
 
 * one code step moves 2 i0 between the folding nodes
 .control

@@ -16,8 +16,8 @@ xcode1 trim1 vdd 0 sg13g2_tielo
 xcode0 trim0 vdd 0 sg13g2_tielo
 xbias vdd 0 ibias vdd vbn vbnc vbp vbpc idac bias_good ready rt_bias
 vshift vbnc vbnc_core dc 0
-xcore vdd 0 inp inn pre vbp vbpc vbnc_core vbn idac 0 trim5 trim4 trim3 trim2 trim1 trim0 rt_core
-xstage2 vdd 0 pre vbp vbn bias_good ready out rt_stage2
+xcore vdd 0 inp inn pre foldp vbp vbpc vbnc_core vbn idac 0 trim5 trim4 trim3 trim2 trim1 trim0 rt_core
+xstage2 vdd 0 pre foldp vbp vbn bias_good ready out rt_stage2
 xload load out vdd 0 sg13g2_buf_1
 rhalfhigh vdd half 1meg
 rhalflow half 0 1meg
@@ -27,7 +27,7 @@ rhalflow half 0 1meg
 .control
 op
 let gm = @n.xcore.xpreamp.xinp.nsg13_hv_pmos[gm]
-let fold = v(xcore.foldp)
+let fold = v(foldp)
 let gmus = gm * 1e6
 echo "gm1_us = $&gmus"
 echo "fold_v = $&fold"
@@ -37,7 +37,7 @@ set first = "$&gm"
 alter vshift dc = 65m
 op
 let gmlow = @n.xcore.xpreamp.xinp.nsg13_hv_pmos[gm]
-let foldlow = v(xcore.foldp)
+let foldlow = v(foldp)
 let change = 100 * ($first - gmlow) / $first
 let gmus = gmlow * 1e6
 echo "gm1_lowered_us = $&gmus"

@@ -37,15 +37,18 @@ CORE = [
     "rinn inn 0 2k noisy=0",
     f".include {ROOT / 'bench/code.spice'}",
     *[f"xdrive{bit} trim{bit} code{bit} vdigital 0 sg13g2_buf_1" for bit in range(6)],
-    "xcore vdd 0 inp inn pre vbp vbpc vbnc vbn idac 0 trim5 trim4 trim3 trim2 trim1 trim0 rt_core",
+    "xcore vdd 0 inp inn pre foldp vbp vbpc vbnc vbn idac 0 trim5 trim4 trim3 trim2 trim1 trim0 rt_core",
 ]
 SCHEMATIC = ["cells/rt_core.spice", "cells/rt_preamp.spice", "cells/rt_trimdac.spice"]
 SCHEMATIC_NAMES = re.compile(r"\brt_(core|preamp|trimdac)\b")
 STAGE2 = [
-    "xstage2 vdd 0 pre vbp vbn bias_good ready out rt_stage2",
+    "xstage2 vdd 0 pre foldp vbp vbn bias_good ready out rt_stage2",
     "xload load out vdigital 0 sg13g2_buf_1",
     "cwire out 0 10f",
 ]
+
+# foldp for rt_stage2 alone, within 20 mV of the core's level at every corner (0.23 to 0.26 V)
+FOLDP_LEVEL = 0.245
 
 # the ramp model reads the stage-2 node that drives the output inverter. It is held through rhold, which
 # stays open (1 TOhm) until the current and delay runs close it, and is.s2o injects its ac impedance test.
@@ -92,7 +95,8 @@ class Blocks:
         give the output inverter and nand's delay against s2o's slope.
         """
         vdd = self.run["vdd"]
-        self.load("* rt_stage2 trip level", ["vpre pre 0 dc 0", *STAGE2, *S2O_PROBES])
+        # foldp held near the core's own level, since the high clamp that returns to it stays off over GRID_PRE
+        self.load("* rt_stage2 trip level", ["vpre pre 0 dc 0", f"vfoldp foldp 0 dc {FOLDP_LEVEL}", *STAGE2, *S2O_PROBES])
         self.sweep("vpre", 0.2 * vdd, 0.95 * vdd, 0.01)
         coarse = self.spice.vector("v(pre)"), self.spice.vector("i(vpre)")
         level = stage2_level(coarse[0], self.spice.vector("v(out)"), vdd)

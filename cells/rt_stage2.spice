@@ -1,4 +1,4 @@
-.subckt rt_stage2 vdd vss pre vbp vbn bias_good ready out
+.subckt rt_stage2 vdd vss pre foldp vbp vbn bias_good ready out
 
 * gain stage
 * pre has a resistive load to a replica of its switching level, so near the trip it follows the input with a
@@ -55,10 +55,13 @@ Xlowdamp pre lowdrive cap_cmim w=2.6u l=2.6u $ 10 ff across the shunt damps the 
 Xlowdrive_off lowdrive bias_good vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, about 0.3 ff on lowdrive
 
 * high clamp
+* the shunt returns pre's surplus to foldp rather than vss. Once the pair leaves foldp, the mirror would
+* otherwise source the whole folding current on both sides and the tail current would be drawn twice; the
+* current into foldp brings the mirror back to its balance current, so the supply stays as at the trip.
 Xhighsense highdrive highgate pre vdd sg13_lv_pmos w=0.5u l=0.5u $ small, since its source sits on pre
 Xhighbias highdrive vbn vss vss sg13_lv_nmos w=0.8u l=4u $ a tenth of nu, 0.2 ua sets the clamp threshold
-Xhighshunt pre highdrive vss vss sg13_lv_nmos w=2u l=0.13u $ sinks the full tail current at ss, -40 c, and is short to keep its leakage low at ff, 125 c
-Xhighdamp pre highdrive cap_cmim w=2.6u l=2.6u $ same as xlowdamp
+Xhighshunt pre highdrive foldp vss sg13_lv_nmos w=8u l=0.5u $ sinks half the tail at ss, -40 c with 0.37 v from foldp; l of 0.5 for its lower threshold, and 0.5 na of leakage at ff, 125 c with its source above its gate
+Xhighdamp pre highdrive cap_cmim w=3.7u l=3.7u $ 20 ff, twice xlowdamp, because the wider shunt's gate slows highdrive and the clamp undershoots towards the trip
 
 * output gate
 Xgood_inverter_p bias_good_b bias_good vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static level, near minimum
@@ -77,6 +80,7 @@ Xready_n out_stack ready vss vss sg13_lv_nmos w=2u l=0.13u $ wide, so the stack 
 
 * wiring
 Xwire_pre pre vss cparasitic c=20f
+Xwire_foldp foldp vss cparasitic c=5f
 Xwire_s2o s2o vss cparasitic c=5f
 Xwire_mirror mirror vss cparasitic c=3f
 Xwire_s2o_b s2o_b vss cparasitic c=2f

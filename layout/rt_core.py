@@ -81,7 +81,7 @@ def draw(layout):
         kit.label(core, "Metal4", net, x, height / 2)
 
     # core ports on the block pads
-    for ports, names in ((amp_ports, ("inp", "inn", "pre", "vbp", "vbpc", "vbnc")),
+    for ports, names in ((amp_ports, ("inp", "inn", "pre", "foldp", "vbp", "vbpc", "vbnc")),
                          (dac_ports, ("vbn", "idac", "centre", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"))):
         for name in names:
             x, y = ports[name][0]
