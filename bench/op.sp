@@ -14,7 +14,7 @@ let pair = @n.xdut.xcore.xpreamp.xinp.nsg13_hv_pmos[ids]
 let gm = @n.xdut.xcore.xpreamp.xinp.nsg13_hv_pmos[gm]
 let fold = (pair + @n.xdut.xcore.xpreamp.xcascodep.nsg13_lv_nmos[ids]) * 1e6
 let unit = @n.xdut.xcore.xtrimdac.xseg0.nsg13_lv_nmos[ids] * 1e9
-let foldnode = v(xdut.xcore.foldp)
+let foldnode = v(xdut.foldp)
 let trip2 = v(xdut.pre)
 let gmus = gm * 1e6
 let gmid = gm / pair
