@@ -2,7 +2,7 @@
 
 * gain stage
 * pre has a resistive load to a replica of its switching level, so near the trip it follows the input with a
-* gain of about 15 and a time constant of about 9 ns, and a slow ramp no longer waits for pre to leave its clamp.
+* gain of about 15 and a time constant of about 11 ns, and a slow ramp no longer waits for pre to leave its clamp.
 * the input current is mirrored onto s2o and compared there with a copy of the replica current.
 Xinput mirror pre input_source vdd sg13_lv_pmos w=2u l=0.4u $ w/l of 5 lifts the trip to about 0.6 v at ss, 125 c, on 0.8 um2 of gate
 Xinput_switch input_source ready_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ under 1 mv at 2 ua, so the stage-2 trip moves little
@@ -20,7 +20,7 @@ Xreference_out s2o reference reference_out_source vdd sg13_lv_pmos w=1u l=0.5u m
 * left s2o to the input device in a dip to 0.5 V at ss_cold, and out fell to 10 % of vdd before ready did.
 Xreference_switch reference_source bias_good_b vdd vdd sg13_lv_pmos w=8u l=0.13u $ as xinput_switch, under 1 mv at 2 ua
 Xreference_out_drop reference_out_source vss vdd vdd sg13_lv_pmos w=8u l=0.13u m=2 $ always on, the same drop at 4 ua
-Xlinear pre level vss rppd w=0.5u l=136u $ 70 kohm, with the level replica a gain of about 15 on pre; more slows a ramp by r times pre's 100 ff
+Xlinear pre level vss rppd w=0.5u l=136u $ 70 kohm, with the level replica a gain of about 15 on pre; more slows a ramp by r times pre's 120 ff
 
 * level replica
 * the resistor returns to a replica of its own, because its current would move the trip node and with it the clamps

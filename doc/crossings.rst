@@ -10,9 +10,10 @@ on the schematic. Every figure below comes from that run, and each crossing is t
 passive crossings to the locked corners (ff devices with wcs passives and 1.8 uA, ss devices with bcs passives
 and 2.2 uA, because the bench current follows the generator's rppd).
 
-The second stage was redesigned after these runs, with a resistive load on pre and a current-mirror output
-(design notes, items 33 and 38). The crossings were not run again on it, so the figures below are those of the
-earlier second stage. The locked corners hold on the new one in the clean-clone run of e4464cb.
+The second stage was redesigned after these runs, with a resistive load on pre and a current-mirror output, and
+its high clamp now returns its current to foldp (design notes, items 33, 38 and 39). The crossings were not run
+again on it, so the figures below are those of the earlier second stage. The locked corners hold on the new one
+in the clean-clone run of 0fc66d2.
 
 .. list-table::
    :header-rows: 1

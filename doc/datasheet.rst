@@ -33,11 +33,14 @@ node sinks a fixed current plus DAC units of current i0, and the code steers uni
 difference current 2 c i0 shifts the offset by 2 c i0 / gm1. The units and the tail both follow the PTAT bench
 current, so the step grows with temperature with i0 while gm1 stays nearly constant. pre carries a 70 kOhm resistor to a replica
 of the second stage's switching level, so near the trip pre follows the input linearly with a gain of about 15
-and a time constant of about 9 ns. A slow input ramp therefore crosses with a delay close to the sum of the
+and a time constant of about 11 ns. A slow input ramp therefore crosses with a delay close to the sum of the
 stages' time constants. The second stage mirrors the current of a PMOS input device onto its output node, where
 it is compared with a copy of the replica current, and two inverters and a NAND with ready follow. Further from
 the trip, pre is held within about 0.1 V of the stage-2 trip by two clamps with local gain, so the folding nodes
-never collapse during a large overdrive.
+never collapse during a large overdrive. The high clamp returns its current to foldp, which brings the mirror back
+to its balance current, so the supply current with the input far above the trip stays near its value at the trip.
+The supply current at tt is 76.4 uA at most over inputs from -0.3 V to vdd and codes -32, 0 and +31, with out low,
+inp at -0.3 V and code +31 (supply_range row).
 
 The macro contains no feedback amplifier and no self-biased block. Its bias comes from the bench current, so no
 stability or start-up row applies. The pre clamps form a local loop, and its settling after the largest
@@ -196,17 +199,17 @@ units, so i0 is idac / 63.
    * - Centring shift at code 0, tt, ss_cold, ss_hot, ff_hot
      - 0.161, 0.119, 0.228 and 0.228 mV (0.499, 0.500, 0.499 and 0.473 step)
    * - Worst residual of 30 samples, tt and ss_cold
-     - 0.217 mV and 0.195 mV
+     - 0.216 mV and 0.195 mV
    * - Model, share of 100,000 parts above 0.4 mV
-     - 0.211 % (4.08 % without centring)
+     - 0.160 % (3.71 % without centring)
    * - Model, 99.99th percentile of the residual
-     - 0.506 mV (0.632 mV without centring)
+     - 0.490 mV (0.625 mV without centring)
 
 The centring shifts come from ``signoff sim`` runs of the codes bench (nominal devices) on the extracted core
 with rt_bias and rt_stage2 schematic, made while the modes were built. The worst residuals and the model's
-figures come from the clean-clone run of e4464cb. The model's tail is now set by the decision noise, 150 uV rms
+figures come from the clean-clone run of 0fc66d2. The model's tail is now set by the decision noise, 143 uV rms
 at tt since the second stage gained its resistive load, rather than by the major carry: thermometer-coded upper
-segments would bring the share above 0.4 mV only to 0.189 % and units of twice the area to 0.175 %. The binary
+segments would bring the share above 0.4 mV only to 0.139 % and units of twice the area to 0.128 %. The binary
 segments therefore stay. The transistor benches decide without noise.
 
 Enable and the safe state
@@ -404,8 +407,8 @@ output stuck either way and an open 32-unit segment every time, an offset moved 
 parts and an open 16-unit segment in 30 to 37 %. It hardly finds an open segment of 4 units or fewer or a
 doubled DAC reference, which move the trip by less than the window. A fixed window of 8 counts also fails no
 good part, but finds an offset moved by 6 steps in only 0 to 9 % of parts. The table Check window from the model gives every window considered. On transistors,
-the worst of the drift bench's 30 samples drifts 5.13 steps at -40 C at code 15, where W is 8 (clean-clone run of
-e4464cb). The check has run
+the worst of the drift bench's 30 samples drifts 1.22 mV at -40 C at code 15, about 5 steps of 0.23 to 0.24 mV,
+where W is 8 (clean-clone run of 0fc66d2). The check has run
 in the logic bench and the model, and on transistors in the co-simulation (table below).
 
 A fuse count within W of count 0 or 63 is checked on one side only: counts 0 to 10 (codes -32 to -22) by the
@@ -461,11 +464,11 @@ devices.
    Current when the low side opens against the inductor current's slope at the four corners, with the trip
    advance k = 3 and with k = 0 (application bench). Negative is reverse current.
 
-The delay on the ramp, from inp crossing the trip to out crossing half the supply, is 17 to 25 ns at 1 A/us (50
+The delay on the ramp, from inp crossing the trip to out crossing half the supply, is 18 to 26 ns at 1 A/us (50
 mV/us at the input), against 42 to 52 ns before the second stage gained its resistive load. With the delay and the
-control delay, 18 to 32 mA of reverse current remains at 1 A/us with k = 0. The trip advance k moves the trip k
+control delay, 17 to 33 mA of reverse current remains at 1 A/us with k = 0. The trip advance k moves the trip k
 steps below 0 V, so the low side opens earlier. The step is PTAT while the delay is longest at ss_cold, so a count
-is worth 4.8 mA at ss_cold and 9.6 mA at ff_hot, and k = 3 is the one advance that keeps every corner within plus
+is worth 4.6 mA at ss_cold and 9.6 mA at ff_hot, and k = 3 is the one advance that keeps every corner within plus
 or minus 20 mA at 1 A/us.
 
 .. list-table::
@@ -477,27 +480,29 @@ or minus 20 mA at 1 A/us.
      - ss_hot
      - ff_hot
    * - 0.25 A/us
-     - -5.9 / +13.3 mA
-     - -10.4 / +3.7 mA
-     - -7.9 / +19.3 mA
-     - -1.1 / +27.8 mA
+     - -6.3 / +13.0 mA
+     - -10.8 / +3.3 mA
+     - -8.3 / +19.0 mA
+     - +0.1 / +29.0 mA
    * - 1 A/us
-     - -23.9 / -4.9 mA
-     - -31.6 / -17.7 mA
-     - -29.0 / -1.9 mA
-     - -18.0 / +10.8 mA
+     - -25.3 / -6.2 mA
+     - -33.1 / -19.1 mA
+     - -30.4 / -3.4 mA
+     - -17.5 / +11.3 mA
    * - 4 A/us
-     - -84.7 / -66.0 mA
-     - -92.1 / -78.9 mA
-     - -101.8 / -75.5 mA
-     - -80.1 / -51.6 mA
+     - -88.8 / -70.1 mA
+     - -95.8 / -82.6 mA
+     - -106.5 / -80.3 mA
+     - -81.9 / -53.6 mA
 
-These come from the clean-clone run of e4464cb. The trim at 27 C ends at code 2 at tt and ff_hot and at code 1
+These come from the clean-clone run of 0fc66d2. The trim at 27 C ends at code 2 at tt and ff_hot and at code 1
 at ss_cold and ss_hot.
 
 The advance that keeps the opening within plus or minus 20 mA depends on the slope and the corner. The table
 gives, for each, the values of k that do so on nominal devices (application bench with every k from 0 to 15,
-``signoff sim`` at each corner on e4464cb).
+``signoff sim`` at each corner on e4464cb, before the high clamp returned its current to foldp, which moved the
+current at 1 A/us by 1.3 to 1.5 mA towards reverse at tt, ss_cold and ss_hot and by 0.5 mA the other way at
+ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -527,18 +532,18 @@ gives, for each, the values of k that do so on nominal devices (application benc
      - 7 to 10
      - none
 
-At 4 A/us no single k serves every corner, and at ss_cold only k = 15 does, with -19.9 mA. The nominal parts'
+On e4464cb no single k served every corner at 4 A/us, and at ss_cold only k = 15 did, with -19.9 mA. The nominal parts'
 fuse counts are 33 and 34, so none of these clip.
 
 For a population, the model draws 100,000 parts, trims each at 27 C with the centred search and its decision
 noise, and takes each part's offset at -40 C, 27 C and 125 C at its fuse count plus k, with the model's delay on
 the ramp at tt. With k = 3 at 1 A/us, 86.3 %, 100 % and 80.7 % of the parts open within plus or minus 20 mA at
 -40 C, 27 C and 125 C. At 125 C the 0.1 and 99.9 percentiles are -29.7 and +47.2 mA, set by the drift of
-mismatch after the trim at 27 C (Model records).
+mismatch after the trim at 27 C (model records, made on e4464cb).
 
 advance is sampled on clk, and k reaches all six trim pins on one clock edge. It may change only while the low
 side is off, and out must be ignored for 100 ns after a change. The advance bench steps the count from 31 to 32
-and back with the pins 1 ns apart in the worst order: pre settles within 1 mV in 30 to 60 ns (advance bench), but with the input
+and back with the pins 1 ns apart in the worst order: pre settles within 1 mV in 31 to 65 ns (advance bench), but with the input
 1 mV beside the trip out gives a false edge, and it still does with no skew, because each DAC segment is briefly
 off on both sides while it is steered. A part whose fuse count plus k passes 63 is held at count 63 with no flag;
 with k = 15 those are fuse counts 49 and above, and with k = 3 counts 61 and above.
@@ -625,7 +630,7 @@ own LVS step fails as installed and is not run.
    * - Hold slack, slow and fast
      - 0.621 ns and 0.194 ns
 
-These come from the flow bench in the clean-clone run of e4464cb, on the controller with the self-test and the
+These come from the flow bench in the clean-clone run of 0fc66d2, on the controller with the self-test and the
 trip advance. The advance's adder sits between the count and the code pins, so the pins can glitch for a
 fraction of a nanosecond after the clock edge that changes k. check and ready are asynchronous inputs and the fuses are static, so none of them is timed. The slow Liberty of the PDK is at
 1.08 V and 125 C, which is close to but above the macro's 1.05 V minimum.
@@ -670,8 +675,8 @@ equations are integrated by scipy for a ramp from 50 mV below the trip, as in th
 the three time constants is printed beside it.
 
 The model's delay and the plain-ramp deck's, in ns, the model first, with the model's linear sum of time
-constants (model bench and ramp bench, nominal devices; tt from the clean-clone run of e4464cb, the other corners
-from ``signoff sim model`` on the same commit):
+constants (model bench and ramp bench, nominal devices; tt from the clean-clone run of 0fc66d2, the other corners
+from ``signoff sim model`` on 29c47ea, whose circuits are those of 0fc66d2):
 
 .. list-table::
    :header-rows: 1
@@ -682,29 +687,30 @@ from ``signoff sim model`` on the same commit):
      - 12.5 mV/us
      - Linear sum
    * - tt
-     - 16.8 / 16.0 (+5 %)
-     - 18.9 / 19.0 (-1 %)
-     - 20.9 / 21.2 (-1 %)
-     - 17.8
+     - 18.0 / 17.0 (+6 %)
+     - 20.2 / 20.3 (0 %)
+     - 22.3 / 22.5 (-1 %)
+     - 19.2
    * - ss_cold
-     - 21.5 / 17.4 (+24 %)
-     - 26.5 / 24.7 (+7 %)
-     - 33.2 / 30.9 (+7 %)
-     - 22.9
+     - 22.9 / 18.4 (+25 %)
+     - 28.1 / 26.1 (+8 %)
+     - 34.8 / 32.5 (+7 %)
+     - 24.5
    * - ss_hot
-     - 20.5 / 20.2 (+2 %)
-     - 23.5 / 23.5 (0 %)
-     - 26.6 / 26.8 (-1 %)
-     - 20.1
+     - 21.9 / 21.4 (+2 %)
+     - 25.0 / 25.0 (0 %)
+     - 28.1 / 28.4 (-1 %)
+     - 21.6
    * - ff_hot
-     - 15.4 / 15.9 (-3 %)
-     - 16.7 / 17.2 (-3 %)
-     - 17.9 / 18.3 (-2 %)
-     - 15.7
+     - 16.2 / 16.7 (-3 %)
+     - 17.6 / 18.1 (-3 %)
+     - 18.8 / 19.2 (-2 %)
+     - 16.6
 
-The model agrees within 7 % except at ss_cold and 200 mV/us, where the transistors' pre reaches the trip about
-3 ns sooner than the model's, whose clamp curve is a dc one and whose gm1 is linear. The delay on a ramp is now
-nearly independent of the slope, about 1.3 times from 200 to 12.5 mV/us, because the chain is linear near the
-trip. At tt the model bench reads pre's gain as 15.2, its capacitance as 106 fF and its time constant as 9.4 ns,
+The model agrees within 8 % except at ss_cold and 200 mV/us, where the deck is 4.6 ns faster. On e4464cb the
+transistors' pre reached the trip there about 3 ns sooner than the model's, whose clamp curve is a dc one and
+whose gm1 is linear. The delay on a ramp is now
+nearly independent of the slope, about 1.3 times from 200 to 12.5 mV/us at tt, because the chain is linear near the
+trip. At tt the model bench reads pre's gain as 15.2, its capacitance as 121 fF and its time constant as 10.7 ns,
 with 2.3 ns in the core and 6.2 ns on s2o. Records
 too long for CI come from the model (``make model-records``) and are kept in the model records document.

@@ -555,3 +555,37 @@ They also started each transient from an operating point at the sources' dc valu
 bench current, so the first wake followed only 0.2 us of off state; the dc values are now set to the levels at
 0 s. That changed no figure at the printed digits. The power-up bench started its vdd ramp from a running
 operating point in the same way and now starts from 0 V.
+
+39. Supply current with the input far above the trip
+----------------------------------------------------
+
+With out high and the input well above the trip, the vdd current at tt reached 79.9 uA at code 0 and 81.6 uA at
+code +31 against 80 uA (supply bench at counts 0, 32 and 63, ``signoff sim supply`` on e6ad104). The supply bench
+had read the current only 30 mV either side of the untrimmed trip, where the pair is still partly steered. Once
+the pair leaves foldp, the cascoded mirror sources the whole folding current on both sides while foldn takes the
+whole tail, so about one tail current of surplus reached pre and the high clamp sank it to vss. The tail was drawn
+twice. Positive codes add units to foldp, so the surplus grew with the code. With out low the low clamp sources
+the shortfall instead and the total hardly moves.
+
+The high shunt now returns its current to foldp. That current replaces the pair's share on the mirror side, so
+the mirror settles at its balance current and the shunt carries half the tail plus the code's difference. The
+supply row reads 76.4 uA, at out low with inp at -0.3 V and code +31, and out high draws 63.6 to 63.9 uA. The
+shunt's source then sits on foldp at 0.23 to 0.26 V, so it needs more gate drive than highdrive, which cannot
+rise above pre, easily gives. Three sizes were run by hand with ``signoff sim`` of the clamp, delay, input-limits,
+ramp and supply benches at the four corners (schematic core, the kept circuit is on 0fc66d2):
+
+- The shunt of 2 um by 0.13 um returned to foldp. At ss_cold it needed 0.57 V of gate, pre's high clamp sat at
+  0.80 V against 0.64 V, the 10 mV step's falling delay rose from 10.0 to 13.5 ns and the input-limits delay from
+  vdd to 29.3 ns. The clamp margin fell to 21 mV at tt, where pre rang back towards the trip after the catch.
+- The shunt of 8 um or 4 um by 0.5 um, whose lower threshold holds pre's clamp at 0.64 V at ss_cold, with the
+  10 fF damping capacitor. The larger gate slows highdrive, so pre overshot and then fell to within 12 mV
+  (8 um) and 1.1 mV (4 um) of the trip. Twice the sense bias to discharge highdrive faster left 4.9 mV.
+- Kept: 8 um by 0.5 um with 20 fF of damping. The clamp margin is 89 mV at tt and 82 mV at ss_cold, and the
+  shunt leaks 0.5 nA at ff and 125 C (14 nA before, into vss), since its source sits above its gate. 15 fF with a
+  6 um shunt gave 46 mV.
+
+The damping capacitor loads pre while the clamps are off, and pre's capacitance rose from 106 to 121 fF at tt.
+In the clean-clone run of 0fc66d2 the delay on the 50 mV/us ramp is 0.9 to 1.5 ns longer than on e4464cb (26.1
+ns at ss_cold), the current at the low side's opening at 1 A/us with k = 3 is -19.1 mA at ss_cold against -17.7
+mA, and the decision noise at tt fell from 150 to 143 uV rms. Every row holds at each corner, and the drift
+stretch row reads 2.17 mV against 2.15 mV.

@@ -192,7 +192,7 @@ The findings below led to the centred trim, the power-up check and the enable wi
        One draw of 30 gave 0.388 mV behind a carry step of 0.476 mV.
      - The centring unit raises Vos by half a step during the search, so the residual lies in (-s/2, s_F - s/2].
        The model gave 6 parts in 100,000 above 0.4 mV with the binary segments, so the carry was not repaired
-       (design notes, item 19). Since the resistive load on pre the share is 0.21 %, set by decision noise, which
+       (design notes, item 19). Since the resistive load on pre the share is 0.16 %, set by decision noise, which
        neither repair changes much (design notes, item 34).
      - rows residual_27c and residual_centred; residual_centred_cold (printed); the model bench's residual tail
    * - U3
@@ -397,3 +397,8 @@ confirmed by simulation. The plan's repair was then emulated in simulation befor
      - The hysteresis is a row from DC sweeps both ways, and the slow ramp carries a 1 MHz ripple of 20 % of
        the threshold.
      - rows bias_hysteresis and ready_edges
+   * - W14
+     - minor
+     - With out high and the input far above the trip, the high clamp sank a tail current to vss: 81.6 uA at code +31.
+     - The high clamp returns to foldp, holding the mirror at its balance current.
+     - row supply_range

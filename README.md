@@ -40,40 +40,39 @@ netlist extracted from the drawn layout (capacitance only).
 ## Results
 
 The figures below come from `signoff run signoff/rintrim.toml` inside `.ci/run` on a clean clone of commit
-e4464cb on 2026-12-24, in which rt_core is extracted and rt_bias, rt_stage2 and the standard cells are
-schematic. That run ends SIGNOFF PASS on its 46 rows with its 8 planted faults caught, and
+0fc66d2 on 2026-12-24, in which rt_core is extracted and rt_bias, rt_stage2 and the standard cells are
+schematic. That run ends SIGNOFF PASS on its 47 rows with its 8 planted faults caught, and
 `signoff run signoff/rt_core.toml` ends SIGNOFF PASS as well. The datasheet (doc/datasheet.rst) has every row at
 every corner (doc/results.rst, generated from the same run).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Residual offset after trim, 30 samples | 0.5 mV or less | 0.217 mV | | | |
+| Residual offset after trim, 30 samples | 0.5 mV or less | 0.216 mV | | | |
 | Samples trimmed to 0.6 mV or less, of 30 | at least 29 | | 30 | | |
-| Drift from 27 C to -40 C and 125 C, worst of 30 samples | 3.0 mV or less (stretch 1.5) | 2.15 mV | | | |
+| Drift from 27 C to -40 C and 125 C, worst of 30 samples | 3.0 mV or less (stretch 1.5) | 2.17 mV | | | |
 | Trim step, nominal devices | 0.28 to 0.40 mV at tt, 0.20 to 0.55 mV | 0.318 to 0.324 mV | 0.233 to 0.239 mV | 0.444 to 0.461 mV | 0.480 to 0.487 mV |
 | Trim range, smaller side | 6 mV or more | 9.98 mV | 7.35 mV | 14.2 mV | 15.0 mV |
 | Smallest step, 30 samples (monotonic) | above 0 | 0.138 mV | | | |
 | Untrimmed offset sigma, 30 samples | reported | 1.75 mV | | | |
-| Delay, 10 mV overdrive, both edges | 30 ns or less (stretch 15) | 7.7 to 9.1 ns | 9.2 to 11.7 ns | 11.4 to 11.6 ns | 8.9 to 9.0 ns |
-| Supply current, out low and high | 80 uA or less | 75.3 and 67.3 uA | | | |
+| Delay, 10 mV overdrive, both edges | 30 ns or less (stretch 15) | 7.1 to 9.4 ns | 9.1 to 12.1 ns | 10.3 to 11.9 ns | 7.6 to 9.3 ns |
+| Supply current, worst over inputs from -0.3 V to vdd and codes -32, 0 and +31 | 80 uA or less | 76.4 uA | | | |
 | Input-referred noise, 10 kHz to 10 MHz | reported | 95.0 uV rms | 89.0 uV rms | 122 uV rms | 108 uV rms |
-| Trip on a 5 mV/ms ramp, trimmed by the co-simulated rt_trimctl | within 0.5 mV at tt, 0.6 mV | -0.039 mV | 0.065 mV | -0.008 mV | 0.237 mV |
+| Trip on a 5 mV/ms ramp, trimmed by the co-simulated rt_trimctl | within 0.5 mV at tt, 0.6 mV | -0.039 mV | 0.065 mV | -0.010 mV | 0.164 mV |
 | Model against transistors at every code | 0.1 mV or less | 0.030 mV | | | |
 | Model trim yield, 100,000 parts with decision noise | reported | 99.99 % | | | |
 | Controller bench failures and unknown outputs after reset | 0 | 0 and 0 | | | |
 | Controller flow: violations, and worst setup and hold slack | 0, and 0 ns or more | 0, 5.34 ns and 0.194 ns | | | |
-| Clamp margin to the stage-2 trip after a 300 mV step | 40 mV or more | 97.3 mV | 86.3 mV | 135 mV | 122 mV |
-| Clamp ripple 300 ns into the clamped interval | 1 mV or less | 0.034 mV | 0.056 mV | 0.039 mV | 0.031 mV |
+| Clamp margin to the stage-2 trip after a 300 mV step | 40 mV or more | 89.3 mV | 81.6 mV | 137 mV | 126 mV |
+| Clamp ripple 300 ns into the clamped interval | 1 mV or less | 0.063 mV | 0.023 mV | 0.073 mV | 0.057 mV |
 
-The samples are not those of earlier runs, because the second stage's new devices moved every mismatch draw.
 The corners are tt (27 C, 1.2 V, 2.0 uA), ss_cold (ss, -40 C, 1.05 V, 1.8 uA at 27 C), ss_hot (ss, 125 C, 1.05 V,
 1.8 uA at 27 C) and ff_hot (ff, 125 C, 1.32 V, 2.2 uA at 27 C), with the bench current scaled by absolute
 temperature. The delay stretch row of 15 ns is met at every corner. The drift stretch row of 1.5 mV is missed
 after three recorded attempts (design notes, item 9), and signoff/pending lists it with its figures, like the
 plan's DAC reference target (design notes, item 1). The two clamp rows are the project's own, because the pre
 clamps are a local feedback loop whose settling must be shown. The controller's slack comes from its routed
-layout at the slow and the fast Liberty corner, each with a 5 % derate. `.ci/run` took 13.5 minutes and 5,204
-CPU-seconds (5,137 user, 66 system, as it prints at its end) on 8 cores.
+layout at the slow and the fast Liberty corner, each with a 5 % derate. `.ci/run` took 15.7 minutes and 5,930
+CPU-seconds (5,883 user, 47 system, as it prints at its end) on 8 cores.
 
 ![Trip point against trim code](doc/figures/trip_vs_code.png)
 
@@ -88,12 +87,12 @@ a 324 um^2 cap_cmim), so every bias and pre have settled when out is released, a
 wake with the input above the trip. rt_trimctl takes the fuses with a parity fuse (odd parity over seven bits),
 puts them on the trim pins after reset with no clock, flags a parity error, and on a rising edge of check
 rechecks the fuse code on the comparator within a window that grows with the code. Its wait for ready is bounded
-at 64 cycles. The figures below come from the same clean-clone run of e4464cb, nominal devices except the trim
+at 64 cycles. The figures below come from the same clean-clone run of 0fc66d2, nominal devices except the trim
 rows, and the datasheet gives them with the wake's design figures.
 
 | Figure | Limit (the project's own) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Centred residual, worst of 30 samples | 0.27 mV or less at tt | 0.217 mV | 0.195 mV | | |
+| Centred residual, worst of 30 samples | 0.27 mV or less at tt | 0.216 mV | 0.195 mV | | |
 | out high and ready low, en low and no bench current | at every corner | met | met | met | met |
 | Lowest out with the input 10 mV above the trip, after en rises or pulses low | 90 % of vdd or more | 99.6 % | 99.7 % | 99.7 % | 99.6 % |
 | Lowest out with the input above the trip, after the bench current returns in 10 ns or over 20 us | 90 % of vdd or more | 99.99 % | 99.99 % | 99.99 % | 99.99 % |
@@ -102,18 +101,21 @@ rows, and the datasheet gives them with the wake's design figures.
 | en rising to the first correct decision | 5 us or less | 1.86 us | 2.62 us | 1.58 us | 1.26 us |
 | Bench current returned to the first correct decision | 5 us or less | 1.80 us | 2.39 us | 1.57 us | 1.27 us |
 | en falling to out high | 1 us or less | 0.55 ns | 0.99 ns | 0.97 ns | 0.39 ns |
-| Bench current removed to out high | 1 us or less | 0.33 us | 0.38 us | 0.47 us | 0.26 us |
-| vdd current with en low, of the running current | 1 % or less | 0.011 % | 0.0011 % | 0.061 % | 0.73 % |
+| Bench current removed to out high | 1 us or less | 0.35 us | 0.38 us | 0.48 us | 0.25 us |
+| vdd current with en low, of the running current | 1 % or less | 0.011 % | 0.0011 % | 0.061 % | 0.74 % |
 | ibias pin current with en low | printed | 2.00 uA | 1.40 uA | 2.39 uA | 2.92 uA |
 | Detector threshold, rising and falling | 0.05 to 0.7 uA | 0.458 and 0.366 uA | 0.348 and 0.272 uA | 0.200 and 0.162 uA | 0.439 and 0.375 uA |
 | Detector hysteresis | 15 to 35 % | 25.1 % | 27.7 % | 23.5 % | 17.1 % |
 | ready edges on a rippled bench-current ramp | exactly 1 | 1 | 1 | 1 | 1 |
-| Delay after the input is held at -0.3 V and at vdd | 30 ns or less | 5.4 to 7.9 ns | 8.5 to 12.6 ns | 8.8 to 10.0 ns | 6.5 to 8.8 ns |
+| Delay after the input is held at -0.3 V and at vdd | 30 ns or less | 2.3 to 8.1 ns | 6.3 to 13.0 ns | 3.9 to 10.4 ns | -0.65 to 9.0 ns |
 | Power-up, out correct as vdd reaches 1.05 V | at every corner | met | met | met | met |
 | Co-simulated check: the found code passes, codes W + 2 away fail | at tt, ss_cold, ff_hot | met | met | | met |
 
-With the centred search the model gives 0.21 % of parts above 0.4 mV, set by the decision noise, which the
-carry repairs would barely change (0.18 and 0.19 %), so the binary segments were kept. The
+At ff_hot out falls 0.65 ns before inp - inn, which is still settling through the 2 kOhm source resistors
+after the 1.5 V edge from vdd, reaches the trip, so that delay reads negative.
+
+With the centred search the model gives 0.16 % of parts above 0.4 mV, set by the decision noise, which the
+carry repairs would barely change (0.13 and 0.14 %), so the binary segments were kept. The
 check's window, W = 3 + floor(3 |c| / 8) counts, fails no good part of the model's population at -40, 27 or 125 C.
 The drawing of the rest of the macro is not done yet. It is listed in signoff/pending with the other open items:
 the drift stretch row, the DAC reference's headroom, the crossings at -40 C where transients stop and one trip
@@ -122,18 +124,18 @@ search fails, and the supply dips, which no bench runs with the input below the 
 ### Application
 
 In a DCM buck what counts is the inductor current when the low side opens. pre now carries a resistive load, so
-near the trip the comparator follows a slow ramp linearly and its delay on the ramp fell from 42 to 52 ns to 17
-to 25 ns at 50 mV/us. The trip advance k, a runtime input of rt_trimctl, adds k counts to the fuses' code and
+near the trip the comparator follows a slow ramp linearly and its delay on the ramp fell from 42 to 52 ns to 18
+to 26 ns at 50 mV/us. The trip advance k, a runtime input of rt_trimctl, adds k counts to the fuses' code and
 opens the low side that much earlier. The application bench runs the macro in a behavioural DCM buck power stage
 outside the IP (50 mOhm low side, 1 A peak, 5 ns control delay), trimmed at 27 C and run at each corner's
-temperature. The figures come from the same clean-clone run of e4464cb, nominal devices.
+temperature. The figures come from the same clean-clone run of 0fc66d2, nominal devices.
 
 | Figure | Limit (the project's own) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Delay on a 50 mV/us input ramp from 50 mV below the trip | 30 ns or less | 19.0 ns | 24.7 ns | 23.5 ns | 17.2 ns |
-| Current when the low side opens at 1 A/us, k = 3 | -20 to +20 mA | -4.9 mA | -17.7 mA | -1.9 mA | +10.8 mA |
-| The same with k = 0 | printed | -23.9 mA | -31.6 mA | -29.0 mA | -18.0 mA |
-| pre settled within 1 mV after k crosses the major carry | 100 ns or less | 34 to 50 ns | 30 to 53 ns | 50 to 60 ns | 38 to 49 ns |
+| Delay on a 50 mV/us input ramp from 50 mV below the trip | 30 ns or less | 20.3 ns | 26.1 ns | 25.0 ns | 18.1 ns |
+| Current when the low side opens at 1 A/us, k = 3 | -20 to +20 mA | -6.2 mA | -19.1 mA | -3.4 mA | +11.3 mA |
+| The same with k = 0 | printed | -25.3 mA | -33.1 mA | -30.4 mA | -17.5 mA |
+| pre settled within 1 mV after k crosses the major carry | 100 ns or less | 36 to 54 ns | 31 to 56 ns | 53 to 65 ns | 40 to 53 ns |
 
 ![Current when the low side opens](doc/figures/application.png)
 
@@ -141,8 +143,9 @@ The figure is drawn by `doc/figures/plot_application.py` from the application be
 one k the window holds only at 1 A/us: 0.25 A/us wants k of 0 to 2 and 4 A/us 7 to 15, with no single value for
 every corner at 4 A/us (datasheet, Application). Of the model's 100,000 parts trimmed at 27 C, k = 3 keeps 86 %,
 100 % and 81 % inside plus or minus 20 mA at -40, 27 and 125 C, the spread coming from the drift of mismatch
-(model records). A change of k across the major carry gives a false out edge with the input near the trip, so
-k may change only while the low side is off.
+(model records). The sweeps of k and the model records were made on e4464cb, before the high clamp returned its
+current to foldp, which added 0.9 to 1.5 ns to the delay on the 50 mV/us ramp. A change of k across the major
+carry gives a false out edge with the input near the trip, so k may change only while the low side is off.
 
 ### Drawn core
 
@@ -174,7 +177,7 @@ every corner.
 
 ### Operating point
 
-From `signoff sim signoff/rintrim.toml op --schematic --corner tt` on e4464cb (27 C, 1.2 V, inputs at the trip
+From `signoff sim signoff/rintrim.toml op --schematic --corner tt` on 29c47ea (27 C, 1.2 V, inputs at the trip
 point).
 
 | Quantity | Value |
@@ -185,7 +188,7 @@ point).
 | DAC unit current i0 | 28.7 nA |
 | Folding node | 0.244 V |
 | Stage-2 trip (pre at the trip point) | 0.754 V |
-| pre with the input 50 mV below and above the trip | 0.633 V and 0.850 V |
+| pre with the input 50 mV below and above the trip | 0.633 V and 0.851 V |
 | DAC reference diode VGS | 8.0 UT (3.45 UT at ff_hot) |
 
 The inversion coefficient assumes a slope factor of 1.54 for the hv PMOS, which was read from its subthreshold
