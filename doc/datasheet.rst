@@ -157,6 +157,10 @@ itself, in Verilator through d_cosim, and then measures the trip on the same slo
 
 .. include:: results.rst
 
+The delay from inp held at vdd grows toward code +31 at ss_cold, to 24.4 ns at code +31 against 6.3 ns at code 0,
+and stays within 3.6 ns at code +31 at tt, ss_hot and ff_hot (the input-limits deck of the clean-clone run of
+0fc66d2, run again by hand at count 63).
+
 Curves
 ------
 

@@ -107,7 +107,7 @@ rows, and the datasheet gives them with the wake's design figures.
 | Detector threshold, rising and falling | 0.05 to 0.7 uA | 0.458 and 0.366 uA | 0.348 and 0.272 uA | 0.200 and 0.162 uA | 0.439 and 0.375 uA |
 | Detector hysteresis | 15 to 35 % | 25.1 % | 27.7 % | 23.5 % | 17.1 % |
 | ready edges on a rippled bench-current ramp | exactly 1 | 1 | 1 | 1 | 1 |
-| Delay after the input is held at -0.3 V and at vdd | 30 ns or less | 2.3 to 8.1 ns | 6.3 to 13.0 ns | 3.9 to 10.4 ns | -0.65 to 9.0 ns |
+| Delay after the input is held at -0.3 V and at vdd, code 0 | 30 ns or less | 2.3 to 8.1 ns | 6.3 to 13.0 ns | 3.9 to 10.4 ns | -0.65 to 9.0 ns |
 | Power-up, out correct as vdd reaches 1.05 V | at every corner | met | met | met | met |
 | Co-simulated check: the found code passes, codes W + 2 away fail | at tt, ss_cold, ff_hot | met | met | | met |
 
