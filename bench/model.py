@@ -95,8 +95,9 @@ class Blocks:
         give the output inverter and nand's delay against s2o's slope.
         """
         vdd = self.run["vdd"]
-        # foldp held near the core's own level, since the high clamp that returns to it stays off over GRID_PRE
-        self.load("* rt_stage2 trip level", ["vpre pre 0 dc 0", f"vfoldp foldp 0 dc {FOLDP_LEVEL}", *STAGE2, *S2O_PROBES])
+        # the high clamp returns to foldp, held here near the core's own level
+        foldp = f"vfoldp foldp 0 dc {FOLDP_LEVEL}"
+        self.load("* rt_stage2 trip level", ["vpre pre 0 dc 0", foldp, *STAGE2, *S2O_PROBES])
         self.sweep("vpre", 0.2 * vdd, 0.95 * vdd, 0.01)
         coarse = self.spice.vector("v(pre)"), self.spice.vector("i(vpre)")
         level = stage2_level(coarse[0], self.spice.vector("v(out)"), vdd)

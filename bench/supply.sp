@@ -39,8 +39,8 @@ foreach count 0 32 63
   set range_min = "$&range_min"
   dc vsweep $near_low $near_high 10m
   meas dc near_min min i(vdd)
-  let microamps = -1e6 * near_min
   let near_microamps = -1e6 * near_min
+  let microamps = near_microamps
   if $range_min < near_min
     let microamps = -1e6 * $range_min
   end
