@@ -40,7 +40,7 @@ the trip, pre is held within about 0.1 V of the stage-2 trip by two clamps with 
 never collapse during a large overdrive. The high clamp returns its current to foldp, which brings the mirror back
 to its balance current, so the supply current with the input far above the trip stays near its value at the trip.
 The supply current at tt is 76.4 uA at most over inputs from -0.3 V to vdd and codes -32, 0 and +31, with out low,
-inp at -0.3 V and code +31 (supply_range row).
+inp at -0.3 V and code +31 (supply_range row, clean-clone run of 0fc66d2, extracted core).
 
 The macro contains no feedback amplifier and no self-biased block. Its bias comes from the bench current, so no
 stability or start-up row applies. The pre clamps form a local loop, and its settling after the largest
@@ -159,7 +159,7 @@ itself, in Verilator through d_cosim, and then measures the trip on the same slo
 
 The delay from inp held at vdd grows toward code +31 at ss_cold, to 24.4 ns at code +31 against 6.3 ns at code 0,
 and stays within 3.6 ns at code +31 at tt, ss_hot and ff_hot (the input-limits deck of the clean-clone run of
-0fc66d2, run again by hand at count 63).
+0fc66d2, run again by hand at count 63, extracted core and nominal devices).
 
 Curves
 ------
